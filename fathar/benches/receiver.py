@@ -1,0 +1,24 @@
+# ============================================================================
+# receiver.py    Whole macro at 700 mV and 100 uA
+# ============================================================================
+
+from .. import carrier
+from . import main
+
+
+def run():
+    corner = carrier.Corner.from_environment()
+    receiver = carrier.Receiver(corner, load_ohms=10e3)
+
+    code, readings = receiver.trim()
+    receiver.set_trim(code)
+    receiver.settle(amplitude=0.7, load_ohms=10e3, vrect=1.1)
+    figures = receiver.final()
+
+    figures["trim_code"] = code
+    figures["trim_error_mv"] = abs(readings[code] - 1.0) * 1e3
+    return figures
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,38 @@
+# ============================================================================
+# regulation.py    Trimmed VREG at both ends of the carrier range
+# ============================================================================
+
+from .. import carrier
+from . import main
+
+POINTS = (("low", 0.65, 10e3, 1.05), ("high", 0.90, 100e3, 1.6))
+
+
+def run():
+    corner = carrier.Corner.from_environment()
+    receiver = carrier.Receiver(corner, load_ohms=10e3)
+
+    code, readings = receiver.trim()
+    receiver.set_trim(code)
+    figures = {"trim_code": code, "trim_error_mv": abs(readings[code] - 1.0) * 1e3}
+
+    lowest, highest, ripple = [], [], []
+    for name, amplitude, load, guess in POINTS:
+        receiver.settle(amplitude=amplitude, load_ohms=load, vrect=guess)
+        result = receiver.final()
+        lowest.append(result["vreg_min_v"])
+        highest.append(result["vreg_max_v"])
+        ripple.append(result["ripple_mv"])
+        figures[f"vrect_{name}_v"] = result["vrect_v"]
+        figures[f"vreg_{name}_v"] = result["vreg_v"]
+        figures[f"power_good_{name}_v"] = result["power_good_v"]
+
+    figures["vreg_min_v"] = min(lowest)
+    figures["vreg_max_v"] = max(highest)
+    figures["ripple_mv"] = max(ripple)
+    figures["vrect_min_v"] = figures["vrect_low_v"]
+    return figures
+
+
+if __name__ == "__main__":
+    main(run)

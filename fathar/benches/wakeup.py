@@ -1,0 +1,87 @@
+# ============================================================================
+# wakeup.py    Power-down release fed through the fitted rectifier
+# ============================================================================
+
+from .. import carrier, measure
+from . import main
+
+RELEASE = 1e-6
+STOP = 15e-6
+
+
+def thevenin(corner):
+    """Rectifier as a source at 700 mV, from settled points at 100 and 10 uA of load."""
+    receiver = carrier.Receiver(corner, load_ohms=10e3, log_name="fit")
+    points = []
+    for load, guess in ((10e3, 1.1), (100e3, 1.25)):
+        receiver.settle(amplitude=0.7, load_ohms=load, vrect=guess)
+        result = receiver.final()
+        points.append((result["vrect_v"], (result["blocks_ua"] + result["limiter_ua"]) * 1e-6))
+    (heavy_v, heavy_i), (light_v, light_i) = points
+    if heavy_i <= light_i:
+        raise carrier.BenchError("the heavier load drew no more current")
+    resistance = (light_v - heavy_v) / (heavy_i - light_i)
+    if resistance <= 0:
+        raise carrier.BenchError(f"the fit gives a source resistance of {resistance:.4g} Ohm")
+    return light_v + resistance * light_i, resistance
+
+
+def deck(corner, resistance):
+    return f"""* fathar wake-up bench
+.include "{corner.header}"
+.include "{corner.netlist}"
+.options method=gear reltol=1e-4
+
+* fitted source resistance from 1.2 V onto the storage capacitor
+Vfeed feed 0 1.2
+Rfeed feed VRECT {resistance!r}
+.ic v(VRECT)=1.2
+Xrectifier 0 0 VRECT 0 fathar_rectifier
+Xlimiter VRECT 0 fathar_limiter
+Xreference VRECT 0 PD TRIM3 TRIM2 TRIM1 TRIM0 VREF IBLDO IBRST READY fathar_reference
+Xregulator VRECT 0 VREF IBLDO READY PD VREG fathar_regulator
+Xreset VRECT 0 VREG VREF IBRST READY PD PG fathar_reset
+
+* sensor
+Rload VREG 0 100k
+CPG PG 0 50f
+
+* power-down released at {RELEASE!r} s, trim at code 8
+Vpdlevel pdlevel 0 pwl(0 1 {RELEASE!r} 1 {RELEASE + 1e-9!r} 0)
+Bpd pdsource 0 V=v(pdlevel)*v(VRECT)
+Rpd pdsource PD 1k
+Btrim3 trimsource3 0 V=v(VRECT)
+Rtrim3 trimsource3 TRIM3 1k
+Rtrim2 TRIM2 0 1k
+Rtrim1 TRIM1 0 1k
+Rtrim0 TRIM0 0 1k
+"""
+
+
+def release(receiver, load_ohms):
+    receiver.command("destroy all")
+    receiver.command(f"alter rload {load_ohms}")
+    receiver.command(f"tran 5n {STOP!r} 0 5n")
+    time, vreg = receiver.vector("time"), receiver.vector("v(vreg)")
+    final = measure.mean(time, vreg, STOP - 1e-6, STOP)
+    return measure.settle_time(time, vreg, final, 0.01 * final, RELEASE), final
+
+
+def run():
+    corner = carrier.Corner.from_environment()
+    source, resistance = thevenin(corner)
+
+    receiver = carrier.Receiver.__new__(carrier.Receiver)
+    receiver.corner = corner
+    receiver.session = carrier.Session(corner.folder / "wakeup.log")
+    receiver.session.load(deck(corner, resistance))
+    receiver.command("save time v(vreg) v(vrect) v(pg)")
+
+    settle, final = release(receiver, 100e3)
+    settle_heavy, final_heavy = release(receiver, 10e3)
+    return {"settle_us": settle * 1e6, "vreg_v": final, "settle_100u_us": settle_heavy * 1e6,
+            "vreg_100u_v": final_heavy, "thevenin_v": source, "thevenin_ohm": resistance}
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,283 @@
+# ============================================================================
+# carrier.py    Carrier runs of the whole macro in one session
+# ============================================================================
+
+import dataclasses
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .spice import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 915e6
+PERIOD = 1 / FREQUENCY
+STEP = PERIOD / 100
+
+# Blocks whose supply current counts as delivered power
+METERED = ("Xreference", "Xregulator", "Xreset", "Xlimiter")
+
+class BenchError(RuntimeError):
+    """A carrier run that can't give a trustworthy figure."""
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    temp: float
+    header: str
+    netlist: str
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_CORNER") if not os.environ.get(name)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
+                   os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def top_instances(metered=METERED):
+    """The instances of netlist/fathar.spice at bench level, with an ammeter in the supply of each metered block."""
+    text = (ROOT / "netlist" / "fathar.spice").read_text()
+    body = re.search(r"(?ims)^\.subckt\s+fathar\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise BenchError("netlist/fathar.spice holds no subcircuit fathar")
+    lines, meters = [], []
+    for line in body[2].split("\n"):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        name, nodes, cell = words[0], words[1:-1], words[-1]
+        nodes = ["0" if node == "VSS" else node for node in nodes]
+        if name in metered:
+            if "VRECT" not in nodes:
+                raise BenchError(f"{name} has no VRECT pin")
+            nodes = [f"VRECT_{name}" if node == "VRECT" else node for node in nodes]
+            meters.append(f"Vmeter_{name} VRECT VRECT_{name} 0")
+        lines.append(" ".join([name, *nodes, cell]))
+    return "\n".join(lines + meters)
+
+
+def deck(corner, load_ohms):
+    """Macro, antenna fixture, VRECT hold, load and pin drivers."""
+    return f"""* fathar carrier bench
+.include "{corner.header}"
+.include "{corner.netlist}"
+.options method=gear reltol=1e-4
+
+* source amplitude control, volts of source peak
+Vamplitude amplitude 0 0
+Bsourcep sourcep middle V=v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
+Bsourcen middle sourcen V=v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
+Rmiddle middle 0 100meg
+
+* antenna: 1.72 Ohm source, 6.0 nH with 1.72 Ohm loss, split about the midpoint
+Rsourcep sourcep antennap 0.86
+Lantennap antennap lossp 3n
+Rlossp lossp pinp 0.86
+Vpinp pinp RFP 0
+Rsourcen sourcen antennan 0.86
+Lantennan antennan lossn 3n
+Rlossn lossn pinn 0.86
+Vpinn pinn RFN 0
+
+{top_instances()}
+
+* VRECT held during the search, opened for the final run
+Vhold hold 0 1.1
+Rhold hold VRECT 20
+
+* sensor: load at VREG, its reset input on PG
+Rload VREG 0 {load_ohms}
+CPG PG 0 50f
+
+* static inputs through 1 kOhm, high at VRECT
+Vpdlevel pdlevel 0 pwl(0 1 100n 1 101n 0)
+Bpd pdsource 0 V=v(pdlevel)*v(VRECT)
+Rpd pdsource PD 1k
+Vtrimbit3 trimbit3 0 1
+Btrim3 trimsource3 0 V=v(trimbit3)*v(VRECT)
+Rtrim3 trimsource3 TRIM3 1k
+Vtrimbit2 trimbit2 0 0
+Btrim2 trimsource2 0 V=v(trimbit2)*v(VRECT)
+Rtrim2 trimsource2 TRIM2 1k
+Vtrimbit1 trimbit1 0 0
+Btrim1 trimsource1 0 V=v(trimbit1)*v(VRECT)
+Rtrim1 trimsource1 TRIM1 1k
+Vtrimbit0 trimbit0 0 0
+Btrim0 trimsource0 0 V=v(trimbit0)*v(VRECT)
+Rtrim0 trimsource0 TRIM0 1k
+"""
+
+
+# ----------------------------------------------------------------------------
+# Session
+# ----------------------------------------------------------------------------
+
+class Receiver:
+    """The whole macro in one ngspice session, so that a trim code and its carrier runs share one mismatch draw."""
+
+    def __init__(self, corner, load_ohms, log_name="carrier"):
+        self.corner = corner
+        self.session = Session(corner.folder / f"{log_name}.log")
+        self.session.load(deck(corner, load_ohms))
+        self.code = 8
+
+    def command(self, text):
+        return self.session.command(text)
+
+    def vector(self, name):
+        return self.session.vector(name)
+
+    def set_trim(self, code):
+        for bit in range(4):
+            self.command(f"alter vtrimbit{bit} dc={code >> bit & 1}")
+        self.code = code
+
+    # ------------------------------------------------------------------------
+    # Trim
+    # ------------------------------------------------------------------------
+
+    def trim(self, vrect=1.5, target=1.0, load_ohms=20e3):
+        """Every code at 27 C with the carrier off and VRECT held, keeping the code nearest target."""
+        self.command("option temp=27")
+        self.command(f"alter vhold dc={vrect}")
+        self.command(f"alter rload {load_ohms}")
+        self.command("alter vamplitude dc=0")
+        self.command("save time v(vreg)")
+        readings, plots = [], set()
+        for code in range(16):
+            self.set_trim(code)
+            self.command("destroy all")
+            self.command("tran 20n 6u 0 20n")
+            plot = self.session._library.ngSpice_CurPlot().decode()
+            time = self.vector("time")
+            if plot in plots or abs(time[-1] - 6e-6) > 1e-9:
+                raise BenchError(f"the trim run of code {code} gave no fresh reading")
+            plots.add(plot)
+            readings.append(measure.mean(time, self.vector("v(vreg)"), 5e-6, 6e-6))
+        steps = np.diff(readings)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise BenchError("VREG is not monotonic in the trim code: " + " ".join(f"{value:.4f}" for value in readings))
+        code = int(np.argmin(np.abs(np.array(readings) - target)))
+        self.command(f"option temp={self.corner.temp}")
+        return code, readings
+
+    # ------------------------------------------------------------------------
+    # Carrier
+    # ------------------------------------------------------------------------
+
+    def start(self, vrect, source, load_ohms):
+        """Blocks settled with the carrier off, then the carrier switched on at a zero crossing."""
+        self.command("destroy all")
+        self.command(f"alter vhold dc={vrect}")
+        self.command("alter rhold 20")
+        self.command(f"alter rload {load_ohms}")
+        self.command("alter vamplitude dc=0")
+        self.set_trim(self.code)
+        saved = ["time", "v(rfp)", "v(rfn)", "i(vpinp)", "i(vpinn)", "v(vrect)", "v(vreg)", "v(pg)", "i(vhold)",
+                 *(f"i(vmeter_{name.lower()})" for name in METERED)]
+        self.command("save " + " ".join(saved))
+        self.saved = saved
+        self.command("delete all")
+        self.now = round(6e-6 / PERIOD) * PERIOD
+        self.command(f"stop when time > {self.now!r}")
+        self.command(f"tran {STEP!r} 1 0 100p")
+        self.command(f"alter vamplitude dc={source}")
+
+    def run_cycles(self, cycles):
+        self.now += cycles * PERIOD
+        self.command("delete all")
+        self.command(f"stop when time > {self.now!r}")
+        self.command("resume")
+        time = self.vector("time")
+        if time[-1] < self.now - PERIOD:
+            raise BenchError(f"the transient stopped at {time[-1]:.4g} s before {self.now:.4g} s")
+        return time
+
+    def settle(self, amplitude, load_ohms, vrect=1.1, source=None, trials=20, cycles=40):
+        """Search on the held VRECT for zero net storage current, with the source scaled to the pin amplitude.
+
+        Each trial continues from the last one's full state. The root comes from a straight line through the
+        latest trials, so that one noisy reading can't throw the search.
+        """
+        source = source or amplitude / 6
+        self.start(vrect, source, load_ohms)
+        self.run_cycles(150)
+        history = []
+        for trial in range(trials):
+            time = self.run_cycles(cycles)
+            start, stop = measure.window(time, FREQUENCY, cycles // 2)
+            pins = self.vector("v(rfp)") - self.vector("v(rfn)")
+            measured = measure.amplitude(time, pins, start, stop)
+            # current into the hold source: positive when the rectifier gives more than the load takes
+            surplus = measure.mean(time, self.vector("i(vhold)"), start, stop)
+            history.append((vrect, surplus, source, measured))
+            slope = _slope(history[-5:])
+            error = abs(surplus / slope) if slope < 0 else float("inf")
+            if abs(measured / amplitude - 1) <= 0.01 and error <= 1e-3:
+                self.history = history
+                return history
+            step = -surplus / slope if slope < 0 else math.copysign(0.02, surplus)
+            vrect = min(max(vrect + float(np.clip(step, -0.05, 0.05)), 0.3), 2.3)
+            source *= (amplitude / measured) ** 0.7
+            self.command(f"alter vhold dc={vrect}")
+            self.command(f"alter vamplitude dc={source}")
+        raise BenchError(f"no settled point after {trials} trials: "
+                         + "; ".join(f"VRECT {v:.4f} V surplus {i * 1e6:.2f} uA source {s * 1e3:.2f} mV pins {a * 1e3:.1f} mV" for v, i, s, a in history))
+
+    def final(self, cycles=140, window=50):
+        """Bench resistor opened, the run continued, figures taken over the last window cycles."""
+        self.command("alter rhold 1e12")
+        self.run_cycles(cycles)
+        vectors = self.session.plot(self.corner.folder / "final.raw", self.saved[1:])
+        self.names = sorted(vectors)
+        time = vectors["time"]
+        start, stop = measure.window(time, FREQUENCY, window)
+        vectors = {name.lower(): data for name, data in vectors.items()}
+        value = lambda name: vectors[name.lower()]
+        pins = value("v(rfp)") - value("v(rfn)")
+        current = (value("i(vpinp)") - value("i(vpinn)")) / 2
+        blocks = sum(value(f"i(vmeter_{name.lower()})") for name in METERED if name != "Xlimiter")
+        vrect = value("v(vrect)")
+        figures = {
+            "vreg_v": measure.mean(time, value("v(vreg)"), start, stop),
+            "vreg_min_v": measure.extreme(time, value("v(vreg)"), start, stop, min),
+            "vreg_max_v": measure.extreme(time, value("v(vreg)"), start, stop, max),
+            "ripple_mv": measure.peak_to_peak(time, value("v(vreg)"), start, stop) * 1e3,
+            "power_good_v": measure.mean(time, value("v(pg)"), start, stop),
+            "vrect_v": measure.mean(time, vrect, start, stop),
+            "pin_amplitude_mv": measure.amplitude(time, pins, start, stop) * 1e3,
+            "limiter_ua": measure.mean(time, value("i(vmeter_xlimiter)"), start, stop) * 1e6,
+            "blocks_ua": measure.mean(time, blocks, start, stop) * 1e6,
+        }
+        input_power = measure.mean_power(time, pins, current, start, stop)
+        output_power = measure.mean_power(time, vrect, blocks, start, stop)
+        if input_power <= 0:
+            raise BenchError("the pins take no power")
+        figures["input_power_uw"] = input_power * 1e6
+        figures["efficiency_pct"] = 100 * output_power / input_power
+        resistance, capacitance = measure.admittance(time, pins, current, FREQUENCY, start, stop)
+        figures["input_resistance_ohm"] = resistance
+        figures["input_capacitance_pf"] = capacitance * 1e12
+        figures["source_amplitude_mv"] = self.history[-1][2] * 1e3
+        return figures
+
+
+def _slope(history):
+    """Least-squares slope of surplus current against VRECT; -1 uA/mV stands in while VRECT has not moved."""
+    voltages = np.array([entry[0] for entry in history])
+    currents = np.array([entry[1] for entry in history])
+    if len(history) < 2 or np.ptp(voltages) < 1e-4:
+        return -1e-3
+    return float(np.polyfit(voltages, currents, 1)[0])
