@@ -4,9 +4,7 @@
 * 10 to 100 uA at 6 us and back at 9 us. Case B repeats the release and takes
 * the 100 uA step 0.5 us after VREG first reaches 0.92 V. The feed is raised so
 * that VRECT equals vdd at the 10 uA of the release, so it sags by up to
-* 0.18 V during the 100 uA step. The storage capacitor is placed here on its
-* own, because the rectifier cell conducts from VRECT while its pins sit at
-* VSS.
+* 0.18 V during the 100 uA step.
 
 .param step_b=20u
 
@@ -17,7 +15,7 @@ Vvdd    vddref 0      {vdd}
 Rvdd    vddref 0      1Meg
 Vsup    supply 0      {vdd}
 Rsup    supply VRECT  2k
-XCS     VRECT  0      cap_cmim w=129.1u l=129.1u m=10
+Xrect   0      0      VRECT  0 fathar_rectifier
 
 * ----------------------------------------------------------------------------
 * Reference stand-in

@@ -33,6 +33,10 @@ Xref    VRECT 0 PD TRIM3 TRIM2 TRIM1 TRIM0 VREF IBLDO IBRST READY fathar_referen
 
 .save v(VREF) v(READY) v(VRECT)
 
+* Every run starts from an operating point, which converges several times
+* faster from near the running state.
+.nodeset v(Xref.VNG)=0.6 v(Xref.VPG)={vdd-0.8} v(Xref.T)=0 v(Xref.X)={vdd} v(VREF)=0.8
+
 .control
 
 * ----------------------------------------------------------------------------

@@ -3,9 +3,7 @@
 * The loop is closed through the divider inside the cell, so the return ratio
 * comes from a closed-loop AC run with the stimulus on VREF,
 * T = v(fb) / (v(VREF) - v(fb)), fb being the divider tap and VREF the gate of
-* the pair. The storage capacitor is placed here on its own, because the
-* rectifier cell conducts from VRECT while its pins sit at VSS and would keep
-* the feed from reaching vdd.
+* the pair.
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -14,7 +12,7 @@ Vvdd    vddref 0      {vdd}
 Rvdd    vddref 0      1Meg
 Vsup    supply 0      {vdd}
 Rsup    supply VRECT  2k
-XCS     VRECT  0      cap_cmim w=129.1u l=129.1u m=10
+Xrect   0      0      VRECT  0 fathar_rectifier
 
 * ----------------------------------------------------------------------------
 * Reference stand-in
@@ -117,7 +115,7 @@ foreach load 10 30 100
     meas ac phase_c find tfix at=fc
     meas ac f180 when tfix=-180 fall=1
     let pm = 180 + phase_c
-    * a phase above zero at the crossover means the anchoring went wrong
+    * a crossover phase above zero is no stable loop and counts as a fault
     if phase_c < 0 & unwrap40 < 1e8 & wrap40 < 1e8
       echo "crossover_{$load}u_hz = $&fc"
       echo "pm_{$load}u_deg = $&pm"

@@ -17,6 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 915e6
 PERIOD = 1 / FREQUENCY
 STEP = PERIOD / 100
+SWITCH_ON = round(8e-6 / PERIOD) * PERIOD
+# Largest step: the carrier is resolved by the truncation-error control, about 50 points a cycle,
+# and a larger limit lets the carrier-off settling before SWITCH_ON take few points.
+TMAX = 5e-9
 
 # Blocks whose supply current counts as delivered power
 METERED = ("Xreference", "Xregulator", "Xreset", "Xlimiter")
@@ -76,9 +80,12 @@ def deck(corner, load_ohms):
 .options method=gear reltol=1e-4
 
 * source amplitude control, volts of source peak
+* The carrier is gated on at a zero crossing by a PWL edge, whose breakpoint
+* resets the time step that the slow settling before it has let grow.
 Vamplitude amplitude 0 0
-Bsourcep sourcep middle V=v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
-Bsourcen middle sourcen V=v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
+Vcarrier carrier 0 pwl(0 0 {SWITCH_ON!r} 0 {SWITCH_ON + 1e-11!r} 1)
+Bsourcep sourcep middle V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
+Bsourcen middle sourcen V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
 Rmiddle middle 0 100meg
 
 * antenna: 1.72 Ohm source, 6.0 nH with 1.72 Ohm loss, split about the midpoint
@@ -155,23 +162,18 @@ class Receiver:
         self.command(f"alter rload {load_ohms}")
         self.command("alter vamplitude dc=0")
         self.command("save time v(vreg)")
-        readings, plots = [], set()
+        readings = []
         for code in range(16):
             self.set_trim(code)
+            # every earlier plot is destroyed first, so the reading can only come from this run
             self.command("destroy all")
             self.command("tran 20n 6u 0 20n")
-            plot = self.session._library.ngSpice_CurPlot().decode()
             time = self.vector("time")
-            if plot in plots or abs(time[-1] - 6e-6) > 1e-9:
+            if not self.session.current_plot().startswith("tran") or abs(time[-1] - 6e-6) > 1e-9:
                 raise BenchError(f"the trim run of code {code} gave no fresh reading")
-            plots.add(plot)
             readings.append(measure.mean(time, self.vector("v(vreg)"), 5e-6, 6e-6))
-        steps = np.diff(readings)
-        if not (np.all(steps > 0) or np.all(steps < 0)):
-            raise BenchError("VREG is not monotonic in the trim code: " + " ".join(f"{value:.4f}" for value in readings))
-        code = int(np.argmin(np.abs(np.array(readings) - target)))
         self.command(f"option temp={self.corner.temp}")
-        return code, readings
+        return pick_code(readings, target), readings
 
     # ------------------------------------------------------------------------
     # Carrier
@@ -185,15 +187,15 @@ class Receiver:
         self.command(f"alter rload {load_ohms}")
         self.command("alter vamplitude dc=0")
         self.set_trim(self.code)
-        saved = ["time", "v(rfp)", "v(rfn)", "i(vpinp)", "i(vpinn)", "v(vrect)", "v(vreg)", "v(pg)", "i(vhold)",
+        saved = ["time", "v(rfp)", "v(rfn)", "i(vpinp)", "i(vpinn)", "v(vrect)", "v(vreg)", "v(vref)", "v(pg)", "i(vhold)",
                  *(f"i(vmeter_{name.lower()})" for name in METERED)]
         self.command("save " + " ".join(saved))
         self.saved = saved
         self.command("delete all")
-        self.now = round(6e-6 / PERIOD) * PERIOD
-        self.command(f"stop when time > {self.now!r}")
-        self.command(f"tran {STEP!r} 1 0 100p")
         self.command(f"alter vamplitude dc={source}")
+        self.now = SWITCH_ON
+        self.command(f"stop when time > {self.now!r}")
+        self.command(f"tran {STEP!r} 1 0 {TMAX!r}")
 
     def run_cycles(self, cycles):
         self.now += cycles * PERIOD
@@ -229,7 +231,7 @@ class Receiver:
                 self.history = history
                 return history
             step = -surplus / slope if slope < 0 else math.copysign(0.02, surplus)
-            vrect = min(max(vrect + float(np.clip(step, -0.05, 0.05)), 0.3), 2.3)
+            vrect = min(max(vrect + float(np.clip(step, -0.08, 0.08)), 0.3), 2.3)
             source *= (amplitude / measured) ** 0.7
             self.command(f"alter vhold dc={vrect}")
             self.command(f"alter vamplitude dc={source}")
@@ -256,6 +258,7 @@ class Receiver:
             "vreg_max_v": measure.extreme(time, value("v(vreg)"), start, stop, max),
             "ripple_mv": measure.peak_to_peak(time, value("v(vreg)"), start, stop) * 1e3,
             "power_good_v": measure.mean(time, value("v(pg)"), start, stop),
+            "vref_v": measure.mean(time, value("v(vref)"), start, stop),
             "vrect_v": measure.mean(time, vrect, start, stop),
             "pin_amplitude_mv": measure.amplitude(time, pins, start, stop) * 1e3,
             "limiter_ua": measure.mean(time, value("i(vmeter_xlimiter)"), start, stop) * 1e6,
@@ -274,10 +277,24 @@ class Receiver:
         return figures
 
 
-def _slope(history):
-    """Least-squares slope of surplus current against VRECT; -1 uA/mV stands in while VRECT has not moved."""
+def _slope(history, steepest=-3e-3, flattest=-0.2e-3):
+    """Least-squares slope of surplus current against VRECT, held between the slopes of a 330 Ohm and a 5 kOhm
+    source so that noisy trials can neither stall the search nor throw it; -1 uA/mV stands in while VRECT has
+    not moved."""
     voltages = np.array([entry[0] for entry in history])
     currents = np.array([entry[1] for entry in history])
     if len(history) < 2 or np.ptp(voltages) < 1e-4:
         return -1e-3
-    return float(np.polyfit(voltages, currents, 1)[0])
+    return float(np.clip(np.polyfit(voltages, currents, 1)[0], steepest, flattest))
+
+
+def pick_code(readings, target):
+    """The code whose reading lies nearest target, from readings that must be monotonic in code."""
+    readings = np.asarray(readings, dtype=float)
+    if readings.size < 2 or not np.all(np.isfinite(readings)):
+        raise BenchError("the trim search needs a finite reading for every code")
+    # a flat step (a missing code) is allowed, a reversal is not
+    steps = np.diff(readings)
+    if readings[-1] == readings[0] or not (np.all(steps >= 0) or np.all(steps <= 0)):
+        raise BenchError("VREG is not monotonic in the trim code: " + " ".join(f"{value:.4f}" for value in readings))
+    return int(np.argmin(np.abs(readings - target)))

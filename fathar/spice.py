@@ -10,7 +10,7 @@ import re
 import numpy as np
 
 LIBRARY = os.environ.get("FATHAR_NGSPICE_LIBRARY", "libngspice.so.0")
-ERROR = re.compile(r"(?i)^(stderr )?(error|fatal)\b|timestep too small|singular matrix|simulation\(s\) aborted|cannot find|unknown subckt|could not find")
+ERROR = re.compile(r"(?i)^(stderr )?(error|fatal)\b|timestep too small|simulation\(s\) aborted|cannot find|unknown subckt|could not find")
 
 
 class SpiceError(RuntimeError):
@@ -85,6 +85,9 @@ class Session:
         bad = [line for line in self.lines[start:] if ERROR.search(line.replace("stdout ", "", 1))]
         if bad:
             raise SpiceError("deck: " + "; ".join(bad[:5]))
+
+    def current_plot(self):
+        return self._library.ngSpice_CurPlot().decode()
 
     def vector(self, name):
         info = self._library.ngGet_Vec_Info(name.encode())

@@ -34,7 +34,7 @@ def deck(corner, resistance):
 
 * fitted source resistance from 1.2 V onto the storage capacitor
 Vfeed feed 0 1.2
-Rfeed feed VRECT {resistance!r}
+Rfeed feed VRECT {float(resistance)!r}
 .ic v(VRECT)=1.2
 Xrectifier 0 0 VRECT 0 fathar_rectifier
 Xlimiter VRECT 0 fathar_limiter

@@ -1,0 +1,41 @@
+# ============================================================================
+# Makefile    Fathar tests, sign-off and design runs
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: check test signoff pending receiver lock clean
+
+# ----------------------------------------------------------------------------
+# Test
+# ----------------------------------------------------------------------------
+
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Design runs
+# ----------------------------------------------------------------------------
+
+receiver:
+	$(SIGNOFF) sim signoff/fathar.toml receiver --corner tt
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build .pytest_cache

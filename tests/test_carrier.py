@@ -1,0 +1,115 @@
+# ============================================================================
+# test_carrier.py    Trim pick, search slope, raw files and the metered top
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from fathar import carrier, spice
+from fathar.carrier import BenchError
+
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+
+def test_pick_code_nearest_target_in_both_directions():
+    rising = np.linspace(0.95, 1.05, 16)
+    assert carrier.pick_code(rising, 1.0) == 7 or carrier.pick_code(rising, 1.0) == 8
+    assert carrier.pick_code(rising, 0.962) == 2
+    assert carrier.pick_code(rising[::-1], 0.962) == 13
+
+
+def test_pick_code_accepts_a_missing_code():
+    readings = list(np.linspace(0.95, 1.05, 16))
+    readings[8] = readings[7]
+    assert carrier.pick_code(readings, readings[7] + 1e-4) == 7
+
+
+def test_pick_code_refuses_non_monotonic_or_missing_readings():
+    readings = list(np.linspace(0.95, 1.05, 16))
+    readings[9], readings[10] = readings[10], readings[9]
+    with pytest.raises(BenchError):
+        carrier.pick_code(readings, 1.0)
+    with pytest.raises(BenchError):
+        carrier.pick_code([0.98, float("nan"), 1.0], 1.0)
+    with pytest.raises(BenchError):
+        carrier.pick_code([1.0], 1.0)
+    with pytest.raises(BenchError):
+        carrier.pick_code([1.0] * 16, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Settle search
+# ----------------------------------------------------------------------------
+
+def test_slope_of_a_straight_source():
+    # rectifier as 1.3 V behind 2 kOhm, load 100 uA: surplus = (1.3 - v)/2k - 100 uA
+    history = [(v, (1.3 - v) / 2e3 - 100e-6, 0.1, 0.7) for v in (1.05, 1.12, 1.08)]
+    assert carrier._slope(history) == pytest.approx(-1 / 2e3, rel=1e-6)
+    root = history[-1][0] - history[-1][1] / carrier._slope(history)
+    assert root == pytest.approx(1.1, abs=1e-9)
+
+
+def test_slope_is_held_to_a_plausible_source():
+    steep = [(1.10, 50e-6, 0.1, 0.7), (1.101, -50e-6, 0.1, 0.7)]
+    flat = [(1.0, 1e-6, 0.1, 0.7), (1.2, 0.99e-6, 0.1, 0.7)]
+    assert carrier._slope(steep) == -3e-3
+    assert carrier._slope(flat) == -0.2e-3
+
+
+def test_slope_stands_in_while_vrect_has_not_moved():
+    assert carrier._slope([(1.1, 5e-6, 0.1, 0.7)]) == -1e-3
+    assert carrier._slope([(1.1, 5e-6, 0.1, 0.7), (1.1, 3e-6, 0.1, 0.7)]) == -1e-3
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+def write_raw(path, names, rows):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.array(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+
+
+def test_raw_file_is_read_by_name(tmp_path):
+    path = tmp_path / "plot.raw"
+    write_raw(path, ["time", "v(a)", "@n.x1[ids]"], [[0, 1, 5], [1e-9, 2, 6], [2e-9, 3, 7]])
+    vectors = spice.read_raw(path)
+    assert list(vectors["v(a)"]) == [1, 2, 3]
+    assert list(vectors["@n.x1[ids]"]) == [5, 6, 7]
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "plot.raw"
+    path.write_bytes(b"Title: test\nNo. Variables: 2\nVariables:\n\t0\ttime\tt\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(path)
+    write_raw(path, ["time", "v(a)"], [[0, 1]])
+    text = path.read_bytes().replace(b"No. Variables: 2", b"No. Variables: 3")
+    path.write_bytes(text)
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(path)
+
+
+# ----------------------------------------------------------------------------
+# Top level
+# ----------------------------------------------------------------------------
+
+def test_metered_top_keeps_every_block_and_meters_its_supply():
+    text = carrier.top_instances()
+    lines = text.split("\n")
+    assert any(line.startswith("Xrectifier RFP RFN VRECT 0 ") for line in lines)
+    for name in carrier.METERED:
+        assert f"Vmeter_{name} VRECT VRECT_{name} 0" in lines
+        instance = next(line for line in lines if line.startswith(name + " "))
+        assert " VRECT " not in f" {instance} " and f"VRECT_{name}" in instance
+
+
+def test_corner_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(BenchError):
+        carrier.Corner.from_environment()
