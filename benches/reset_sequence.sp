@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 * Supply
 * ----------------------------------------------------------------------------
-* The feed ramps to 1.5 V in 20 us and is opened at 40 us, as a lost carrier
+* The feed ramps to vdd in 20 us and is opened at 40 us, as a lost carrier
 * would leave it. C_S then carries the 100 uA load alone.
-VSUP  SUP 0 pwl(0 0 20u 1.5)
+VSUP  SUP 0 pwl(0 0 20u {vdd})
 RSUP  SUP VRECT r='time < 40u ? 2k : 1T'
 Xrect 0 0 VRECT 0 fathar_rectifier
 Xlim  VRECT 0 fathar_limiter

@@ -207,13 +207,22 @@ class Receiver:
             raise BenchError(f"the transient stopped at {time[-1]:.4g} s before {self.now:.4g} s")
         return time
 
-    def settle(self, amplitude, load_ohms, vrect=1.1, source=None, trials=20, cycles=40):
+    def settle(self, amplitude, load_ohms, vrect=1.1, source=None):
+        """Settled point in two passes. The first finds VRECT and the source amplitude. Its VRECT steps of tens of
+        millivolts disturb the reference and the LDO for about 1.5 us, so the second starts again from the carrier
+        being switched on with VRECT held at the first pass's answer, and needs only small steps."""
+        first = self.search(amplitude, load_ohms, vrect, source or amplitude / 6)
+        vrect, _, source, measured = first[-1]
+        self.history = first + self.search(amplitude, load_ohms, vrect, source * (amplitude / measured) ** 0.7)
+        return self.history
+
+    def search(self, amplitude, load_ohms, vrect, source, trials=24, cycles=40):
         """Search on the held VRECT for zero net storage current, with the source scaled to the pin amplitude.
 
         Each trial continues from the last one's full state. The root comes from a straight line through the
-        latest trials, so that one noisy reading can't throw the search.
+        latest trials, so that one noisy reading can't throw the search, and once the trials straddle the root
+        they are made longer, up to four times, so that slow bias nodes average out.
         """
-        source = source or amplitude / 6
         self.start(vrect, source, load_ohms)
         self.run_cycles(150)
         history = []
@@ -226,11 +235,13 @@ class Receiver:
             surplus = measure.mean(time, self.vector("i(vhold)"), start, stop)
             history.append((vrect, surplus, source, measured))
             slope = _slope(history[-5:])
-            error = abs(surplus / slope) if slope < 0 else float("inf")
-            if abs(measured / amplitude - 1) <= 0.01 and error <= 1e-3:
-                self.history = history
+            if abs(measured / amplitude - 1) <= 0.01 and abs(surplus / slope) <= 1e-3:
                 return history
-            step = -surplus / slope if slope < 0 else math.copysign(0.02, surplus)
+            if len(history) > 1 and history[-2][1] * surplus < 0:
+                cycles = min(2 * cycles, 160)
+            # steps grow while the surplus keeps its sign, for a flat stretch where the slope says little
+            same = next((count for count, entry in enumerate(reversed(history)) if entry[1] * surplus <= 0), len(history))
+            step = -surplus / slope * 2 ** max(same - 2, 0)
             vrect = min(max(vrect + float(np.clip(step, -0.08, 0.08)), 0.3), 2.3)
             source *= (amplitude / measured) ** 0.7
             self.command(f"alter vhold dc={vrect}")
@@ -288,13 +299,15 @@ def _slope(history, steepest=-3e-3, flattest=-0.2e-3):
     return float(np.clip(np.polyfit(voltages, currents, 1)[0], steepest, flattest))
 
 
-def pick_code(readings, target):
-    """The code whose reading lies nearest target, from readings that must be monotonic in code."""
+def pick_code(readings, target, tolerance=0.5e-3):
+    """The code whose reading lies nearest target, from readings that must be monotonic in code.
+
+    A flat step (a missing code) is allowed, and so is a reversal within tolerance, which is below a tenth of
+    the trim step and comes from the reading's own settling. A larger reversal is not."""
     readings = np.asarray(readings, dtype=float)
     if readings.size < 2 or not np.all(np.isfinite(readings)):
         raise BenchError("the trim search needs a finite reading for every code")
-    # a flat step (a missing code) is allowed, a reversal is not
-    steps = np.diff(readings)
-    if readings[-1] == readings[0] or not (np.all(steps >= 0) or np.all(steps <= 0)):
+    steps = np.diff(readings) * np.sign(readings[-1] - readings[0])
+    if readings[-1] == readings[0] or np.any(steps < -tolerance):
         raise BenchError("VREG is not monotonic in the trim code: " + " ".join(f"{value:.4f}" for value in readings))
     return int(np.argmin(np.abs(readings - target)))

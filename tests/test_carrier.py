@@ -22,8 +22,9 @@ def test_pick_code_nearest_target_in_both_directions():
 
 def test_pick_code_accepts_a_missing_code():
     readings = list(np.linspace(0.95, 1.05, 16))
-    readings[8] = readings[7]
+    readings[8] = readings[7] - 0.2e-3
     assert carrier.pick_code(readings, readings[7] + 1e-4) == 7
+    assert carrier.pick_code(readings[::-1], readings[7] + 1e-4) == 8
 
 
 def test_pick_code_refuses_non_monotonic_or_missing_readings():
@@ -31,6 +32,8 @@ def test_pick_code_refuses_non_monotonic_or_missing_readings():
     readings[9], readings[10] = readings[10], readings[9]
     with pytest.raises(BenchError):
         carrier.pick_code(readings, 1.0)
+    with pytest.raises(BenchError):
+        carrier.pick_code(readings[::-1], 1.0)
     with pytest.raises(BenchError):
         carrier.pick_code([0.98, float("nan"), 1.0], 1.0)
     with pytest.raises(BenchError):

@@ -2,7 +2,10 @@
 # wakeup.py    Power-down release fed through the fitted rectifier
 # ============================================================================
 
-from .. import carrier, measure
+import re
+import subprocess
+
+from .. import carrier
 from . import main
 
 RELEASE = 1e-6
@@ -10,11 +13,14 @@ STOP = 15e-6
 
 
 def thevenin(corner):
-    """Rectifier as a source at 700 mV, from settled points at 100 and 10 uA of load."""
+    """Rectifier as a source at 700 mV, from settled points at 100 and 10 uA of load.
+
+    One search pass serves here: the disturbance that its steps leave in VREG moves the blocks' current by far
+    less than the fit's own error."""
     receiver = carrier.Receiver(corner, load_ohms=10e3, log_name="fit")
     points = []
     for load, guess in ((10e3, 1.1), (100e3, 1.25)):
-        receiver.settle(amplitude=0.7, load_ohms=load, vrect=guess)
+        receiver.history = receiver.search(0.7, load, guess, 0.7 / 6)
         result = receiver.final()
         points.append((result["vrect_v"], (result["blocks_ua"] + result["limiter_ua"]) * 1e-6))
     (heavy_v, heavy_i), (light_v, light_i) = points
@@ -58,27 +64,45 @@ Rtrim0 TRIM0 0 1k
 """
 
 
-def release(receiver, load_ohms):
-    receiver.command("destroy all")
-    receiver.command(f"alter rload {load_ohms}")
-    receiver.command(f"tran 5n {STOP!r} 0 5n")
-    time, vreg = receiver.vector("time"), receiver.vector("v(vreg)")
-    final = measure.mean(time, vreg, STOP - 1e-6, STOP)
-    return measure.settle_time(time, vreg, final, 0.01 * final, RELEASE), final
+CONTROL = f"""
+.control
+save time v(vreg)
+foreach load 100k 10k
+  alter rload $load
+  tran 5n {STOP!r} 0 5n
+  meas tran final avg v(vreg) from={STOP - 1e-6!r} to={STOP!r}
+  let band = 0.01*final
+  let outside = abs(v(vreg) - final) gt band
+  meas tran last when outside=0.5 fall=last
+  let settle = last - {RELEASE!r}
+  let ending = outside[length(outside) - 1]
+  if ending eq 0
+    echo "load $load final $&final settle $&settle"
+  end
+end
+.endc
+"""
+
+
+def release(corner, resistance):
+    """Both loads in one batch run, a process of its own: the shared library can't load a second circuit
+    after the fit's, whose models are then no longer found."""
+    path = corner.folder / "wakeup.sp"
+    path.write_text(deck(corner, resistance) + CONTROL + ".end\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=corner.folder, timeout=1800)
+    (corner.folder / "wakeup.log").write_text(done.stdout + done.stderr)
+    found = {load: (float(final), float(settle)) for load, final, settle in
+             re.findall(r"(?m)^load (\S+) final (\S+) settle (\S+)$", done.stdout)}
+    if done.returncode or set(found) != {"100k", "10k"} or re.search(r"(?im)^error|failed", done.stdout + done.stderr):
+        raise carrier.BenchError(f"the wake-up run failed; see {path.with_suffix('.log')}")
+    return found
 
 
 def run():
     corner = carrier.Corner.from_environment()
     source, resistance = thevenin(corner)
-
-    receiver = carrier.Receiver.__new__(carrier.Receiver)
-    receiver.corner = corner
-    receiver.session = carrier.Session(corner.folder / "wakeup.log")
-    receiver.session.load(deck(corner, resistance))
-    receiver.command("save time v(vreg) v(vrect) v(pg)")
-
-    settle, final = release(receiver, 100e3)
-    settle_heavy, final_heavy = release(receiver, 10e3)
+    found = release(corner, resistance)
+    (final, settle), (final_heavy, settle_heavy) = found["100k"], found["10k"]
     return {"settle_us": settle * 1e6, "vreg_v": final, "settle_100u_us": settle_heavy * 1e6,
             "vreg_100u_v": final_heavy, "thevenin_v": source, "thevenin_ohm": resistance}
 
