@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Test
 # ----------------------------------------------------------------------------
 
-check: test signoff pending
+check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -21,7 +21,7 @@ test:
 signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

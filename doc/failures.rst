@@ -66,7 +66,36 @@ while the pump and bias nodes settled, so a secant through the last two trials
 jumped back and forth. The slope is now fitted by least squares over the last
 five trials, and the search converged in 10 trials at tt.
 
-2.3 Device currents read as one value
+2.3 Search steps disturbed the blocks
+-------------------------------------
+
+A step of tens of millivolts on the held VRECT moves VREF by about 29 mV for 0.3 to
+0.5 us, and VREG follows VRECT almost one for one before the loop pulls it back
+with a time constant of 0.42 us. The final run, started 0.1 us after the last
+step, read VREG = 0.966 V with VREF = 0.792 V at tt, while the same point held
+still gave 0.996 V. Worse, the blocks' momentary current lagged each step, so the
+search settled on 1.025 V in one run and wandered between 1.04 and 1.11 V in
+another. The search now compares the rectifier's current (hold current plus the
+blocks' momentary current) with the blocks' settled current, taken from carrier-off
+runs at 19 values of VRECT, and a second pass starts again from the carrier
+being switched on at the first pass's answer, so that the final run follows only
+small steps.
+
+2.4 A second circuit in one library session
+-------------------------------------------
+
+The wake-up bench loaded its release deck into the session that had run the
+Thevenin fit, and ngspice no longer found the kit's device models. The release
+runs now go to a batch ngspice process of their own.
+
+2.5 Trim readings with a missing code
+-------------------------------------
+
+At slow_cold the readings of codes 7 and 8 were equal within 0.1 mV, and a strict
+monotonic test stopped the bench. A reversal of up to 0.5 mV, a twentieth of the
+trim step, is now accepted as a missing code, and a larger one still stops it.
+
+2.6 Device currents read as one value
 -------------------------------------
 
 Through the shared library, a vector name that starts with @ is read as a live
@@ -163,3 +192,14 @@ had lagged VREG by 18 mV on the same edge behind the 620 kOhm string.
 With VREF on the diode side of the pair the thresholds moved 17 mV with VRECT,
 and the pair lost headroom near VRECT = 0.9 V in the unsafe direction. The
 divider tap is now on the diode side, with a VRECT-referred PMOS second stage.
+
+5.4 PG on a carrier loss
+------------------------
+
+On a carrier loss the 100 uA load takes VRECT down at 0.4 V/us. PG then stays high
+for 153 to 179 ns with VREG below 0.87 V. The comparator's lag is only a small part
+of it: VREF itself falls 5 to 7% within 0.4 us of the sag, so a comparator of VREG
+against VREF follows the sag down. A sense of VREF against a held copy of itself,
+tried in scratch, cut the fast_hot case from 234 to 105 ns but held VREF low at
+start-up and failed at slow_cold. This failure is not fixed yet.
+

@@ -176,6 +176,39 @@ class Receiver:
         return pick_code(readings, target), readings
 
     # ------------------------------------------------------------------------
+    # Blocks at rest
+    # ------------------------------------------------------------------------
+
+    def blocks_curve(self, load_ohms, voltages=tuple(np.round(np.arange(0.4, 2.25, 0.1), 2))):
+        """Settled supply current of reference, regulator and reset against VRECT, with the carrier off.
+
+        The search compares the rectifier with this curve rather than with the blocks' momentary current, which
+        lags every VRECT step by over a microsecond while the LDO and the reference recover."""
+        self.command("destroy all")
+        self.command(f"alter rload {load_ohms}")
+        self.command("alter vamplitude dc=0")
+        self.command("alter rhold 20")
+        self.set_trim(self.code)
+        self.command("save time " + " ".join(f"i(vmeter_{name.lower()})" for name in METERED if name != "Xlimiter"))
+        currents = []
+        for voltage in voltages:
+            self.command(f"alter vhold dc={voltage}")
+            self.command("destroy all")
+            try:
+                self.command("tran 20n 6u 0 20n")
+            except SpiceError:
+                # a start-up edge can stall the coarse step; one retry on a finer one
+                self.command("destroy all")
+                self.command("tran 2n 6u 0 2n")
+            time = self.vector("time")
+            if abs(time[-1] - 6e-6) > 1e-9:
+                raise BenchError(f"the rest run at {voltage} V stopped early")
+            total = sum(self.vector(f"i(vmeter_{name.lower()})") for name in METERED if name != "Xlimiter")
+            currents.append(measure.mean(time, total, 5e-6, 6e-6))
+        self.rest = (np.array(voltages, dtype=float), np.array(currents))
+        return self.rest
+
+    # ------------------------------------------------------------------------
     # Carrier
     # ------------------------------------------------------------------------
 
@@ -211,6 +244,7 @@ class Receiver:
         """Settled point in two passes. The first finds VRECT and the source amplitude. Its VRECT steps of tens of
         millivolts disturb the reference and the LDO for about 1.5 us, so the second starts again from the carrier
         being switched on with VRECT held at the first pass's answer, and needs only small steps."""
+        self.blocks_curve(load_ohms)
         first = self.search(amplitude, load_ohms, vrect, source or amplitude / 6)
         vrect, _, source, measured = first[-1]
         self.history = first + self.search(amplitude, load_ohms, vrect, source * (amplitude / measured) ** 0.7)
@@ -231,9 +265,13 @@ class Receiver:
             start, stop = measure.window(time, FREQUENCY, cycles // 2)
             pins = self.vector("v(rfp)") - self.vector("v(rfn)")
             measured = measure.amplitude(time, pins, start, stop)
-            # current into the hold source: positive when the rectifier gives more than the load takes
-            surplus = measure.mean(time, self.vector("i(vhold)"), start, stop)
+            # rectifier less limiter, against what the blocks draw once settled at this VRECT
+            delivered = self.vector("i(vhold)") + sum(self.vector(f"i(vmeter_{name.lower()})") for name in METERED if name != "Xlimiter")
+            level = measure.mean(time, self.vector("v(vrect)"), start, stop)
+            surplus = measure.mean(time, delivered, start, stop) - float(np.interp(level, *self.rest))
             history.append((vrect, surplus, source, measured))
+            self.session.note(f"trial {trial}: VRECT {vrect:.4f} V held, {level:.4f} V read, surplus {surplus * 1e6:.3f} uA, "
+                              f"pins {measured * 1e3:.2f} mV, source {source * 1e3:.3f} mV, {cycles} cycles")
             slope = _slope(history[-5:])
             if abs(measured / amplitude - 1) <= 0.01 and abs(surplus / slope) <= 1e-3:
                 return history

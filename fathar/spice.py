@@ -86,6 +86,11 @@ class Session:
         if bad:
             raise SpiceError("deck: " + "; ".join(bad[:5]))
 
+    def note(self, text):
+        if self.log:
+            self.log.write(f"# {text}\n")
+            self.log.flush()
+
     def current_plot(self):
         return self._library.ngSpice_CurPlot().decode()
 

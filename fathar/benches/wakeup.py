@@ -20,6 +20,7 @@ def thevenin(corner):
     receiver = carrier.Receiver(corner, load_ohms=10e3, log_name="fit")
     points = []
     for load, guess in ((10e3, 1.1), (100e3, 1.25)):
+        receiver.blocks_curve(load)
         receiver.history = receiver.search(0.7, load, guess, 0.7 / 6)
         result = receiver.final()
         points.append((result["vrect_v"], (result["blocks_ua"] + result["limiter_ua"]) * 1e-6))
