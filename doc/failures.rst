@@ -31,8 +31,11 @@ drive near 0.45 V. The leakage fell to 1.8 uA at 1.5 V (tt) and 6.6 uA at 2.2 V
 The first replica clamps used 2 MOhm feeds and decoupling to VSS. The bias nodes
 see about 5 pF through the gate bleeds, so they settled with a time constant of
 10 us, and the rectifier delivered 8 uA at 1.0 V in a 1.5 us run instead of
-about 120 uA. The clamps now have 2 pF to VD1, so they follow VD1 within a few
-cycles and only their DC offset settles slowly, and the feeds are 1 MOhm.
+about 120 uA. Feeds of 1 MOhm with 2 pF to VD1 followed VD1 quickly, but their
+DC offset still settled over about 6 us, so a settle search that restarted the
+carrier found VRECT 50 mV away from the one it had found before. The feeds are
+now 100 kOhm with no decoupling, which settles in about 0.4 us and gives 96 uA
+at 1.1 V and 700 mV (tt), against 83 uA before in a run of the same length.
 
 1.3 Stage-2 NMOS biased to VRECT lacks drive
 --------------------------------------------

@@ -243,11 +243,14 @@ class Receiver:
     def settle(self, amplitude, load_ohms, vrect=1.1, source=None):
         """Settled point in two passes. The first finds VRECT and the source amplitude. Its VRECT steps of tens of
         millivolts disturb the reference and the LDO for about 1.5 us, so the second starts again from the carrier
-        being switched on with VRECT held at the first pass's answer, and needs only small steps."""
+        being switched on with VRECT held at the first pass's answer, and needs only small steps.
+
+        A point that is not accepted still gives its figures: settle_error_mv and amplitude_error_pct tell how
+        far it is from acceptance, and rows of their own judge them."""
         self.blocks_curve(load_ohms)
-        first = self.search(amplitude, load_ohms, vrect, source or amplitude / 6)
+        first = self.search(amplitude, load_ohms, vrect, source or amplitude / 6, trials=16)
         vrect, _, source, measured = first[-1]
-        self.history = first + self.search(amplitude, load_ohms, vrect, source * (amplitude / measured) ** 0.7)
+        self.history = first + self.search(amplitude, load_ohms, vrect, source * (amplitude / measured) ** 0.7, trials=10)
         return self.history
 
     def search(self, amplitude, load_ohms, vrect, source, trials=24, cycles=40):
@@ -258,7 +261,7 @@ class Receiver:
         they are made longer, up to four times, so that slow bias nodes average out.
         """
         self.start(vrect, source, load_ohms)
-        self.run_cycles(150)
+        self.run_cycles(300)
         history = []
         for trial in range(trials):
             time = self.run_cycles(cycles)
@@ -273,7 +276,9 @@ class Receiver:
             self.session.note(f"trial {trial}: VRECT {vrect:.4f} V held, {level:.4f} V read, surplus {surplus * 1e6:.3f} uA, "
                               f"pins {measured * 1e3:.2f} mV, source {source * 1e3:.3f} mV, {cycles} cycles")
             slope = _slope(history[-5:])
-            if abs(measured / amplitude - 1) <= 0.01 and abs(surplus / slope) <= 1e-3:
+            self.settle_error = abs(surplus / slope)
+            self.amplitude_error = abs(measured / amplitude - 1)
+            if self.amplitude_error <= 0.01 and self.settle_error <= 1e-3:
                 return history
             if len(history) > 1 and history[-2][1] * surplus < 0:
                 cycles = min(2 * cycles, 160)
@@ -282,10 +287,11 @@ class Receiver:
             step = -surplus / slope * 2 ** max(same - 2, 0)
             vrect = min(max(vrect + float(np.clip(step, -0.08, 0.08)), 0.3), 2.3)
             source *= (amplitude / measured) ** 0.7
-            self.command(f"alter vhold dc={vrect}")
-            self.command(f"alter vamplitude dc={source}")
-        raise BenchError(f"no settled point after {trials} trials: "
-                         + "; ".join(f"VRECT {v:.4f} V surplus {i * 1e6:.2f} uA source {s * 1e3:.2f} mV pins {a * 1e3:.1f} mV" for v, i, s, a in history))
+            if trial < trials - 1:
+                self.command(f"alter vhold dc={vrect}")
+                self.command(f"alter vamplitude dc={source}")
+        self.session.note(f"no settled point after {trials} trials; the last one is kept")
+        return history
 
     def final(self, cycles=140, window=50):
         """Bench resistor opened, the run continued, figures taken over the last window cycles."""
@@ -323,6 +329,8 @@ class Receiver:
         figures["input_resistance_ohm"] = resistance
         figures["input_capacitance_pf"] = capacitance * 1e12
         figures["source_amplitude_mv"] = self.history[-1][2] * 1e3
+        figures["settle_error_mv"] = self.settle_error * 1e3
+        figures["amplitude_error_pct"] = self.amplitude_error * 100
         return figures
 
 

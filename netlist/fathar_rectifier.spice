@@ -7,7 +7,7 @@
 * (0.55 V) at the carrier's zero crossing instead of the 0.9 V of a DC-coupled
 * shifted gate. The stage-1 NMOS and stage-2 PMOS biases are clamped by
 * replicas near 0.45 V of drive: without a carrier the four rail-biased device
-* types would otherwise conduct in series from VRECT to VSS (1.4 mA at 1.5 V).
+* types would otherwise conduct in series from VRECT to VSS (0.47 mA at 1.5 V).
 
 .subckt fathar_rectifier RFP RFN VRECT VSS
 
@@ -67,14 +67,12 @@ XRG8 GP2Y BP2   VSS rhigh w=0.5u l=7.35u
 * ----------------------------------------------------------------------------
 * Bias clamps
 * ----------------------------------------------------------------------------
-* 1 MOhm feeds about 0.4 uA, where a replica as wide as its switch holds 0.45 V
-XRB1 VD1 BN1 VSS rhigh w=0.5u l=367.6u
+* 100 kOhm: the bias node sees about 4 pF through the gate bleeds, so it settles
+* in 0.4 us; a replica as wide as its switch then holds about 0.45 V of drive
+XRB1 VD1 BN1 VSS rhigh w=0.5u l=36.76u
 XMB1 BN1 BN1 VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
-XRB2 BP2 VD1 VSS rhigh w=0.5u l=367.6u
+XRB2 BP2 VD1 VSS rhigh w=0.5u l=36.76u
 XMB2 BP2 BP2 VRECT VRECT sg13_hv_pmos w=300u l=0.40u ng=30
-* 2 pF to VD1 so the biases follow VD1 within a few cycles
-XCB1 BN1 VD1 cap_cmim w=36u l=36u
-XCB2 BP2 VD1 cap_cmim w=36u l=36u
 
 * ----------------------------------------------------------------------------
 * Storage capacitor

@@ -16,13 +16,15 @@ def run():
     receiver.set_trim(code)
     figures = {"trim_code": code, "trim_error_mv": abs(readings[code] - 1.0) * 1e3}
 
-    lowest, highest, ripple = [], [], []
+    lowest, highest, ripple, settling, amplitude_errors = [], [], [], [], []
     for name, amplitude, load, guess in POINTS:
         receiver.settle(amplitude=amplitude, load_ohms=load, vrect=guess)
         result = receiver.final()
         lowest.append(result["vreg_min_v"])
         highest.append(result["vreg_max_v"])
         ripple.append(result["ripple_mv"])
+        settling.append(result["settle_error_mv"])
+        amplitude_errors.append(result["amplitude_error_pct"])
         figures[f"vrect_{name}_v"] = result["vrect_v"]
         figures[f"vreg_{name}_v"] = result["vreg_v"]
         figures[f"power_good_{name}_v"] = result["power_good_v"]
@@ -31,6 +33,8 @@ def run():
     figures["vreg_max_v"] = max(highest)
     figures["ripple_mv"] = max(ripple)
     figures["vrect_min_v"] = figures["vrect_low_v"]
+    figures["settle_error_mv"] = max(settling)
+    figures["amplitude_error_pct"] = max(amplitude_errors)
     return figures
 
 
