@@ -179,7 +179,8 @@ The following table lists faults of the plan found while the circuit was built.
      - Gates biased one stage away conduct in series from VRECT to VSS
        without a carrier: 0.47 mA at 1.5 V, 8.8 mA at 2.2 V
      - Serious
-     - Replica clamps on the stage-1 NMOS and stage-2 PMOS biases
+     - Replica clamps on the stage-1 NMOS and stage-2 PMOS biases, 13 uA left
+       at 1.5 V (tt) and 55 uA at 2.2 V (fast_hot)
      - every block deck, fed onto the rectifier cell
    * - D2
      - A PMOS cannot replace the stage-2 NMOS: its gate would need a swing
@@ -193,3 +194,12 @@ The following table lists faults of the plan found while the circuit was built.
      - Serious
      - Still open
      - row power_good_validity
+   * - D4
+     - The settle search's VRECT steps leave the reference and the LDO about
+       1.5 us from balance, and the blocks' momentary current lags each step,
+       so a one-pass search reads VREG 3% low and can settle on a false point
+     - Serious
+     - The search compares the rectifier with the blocks' settled current, and
+       a second pass restarts the carrier at the first pass's answer
+     - rows receiver_settled and regulation_settled
+

@@ -72,6 +72,13 @@ def top_instances(metered=METERED):
     return "\n".join(lines + meters)
 
 
+def trim_inputs(code=8):
+    """TRIM3..TRIM0 through 1 kOhm, each high at VRECT while its DC bit source is 1."""
+    return "\n".join(f"Vtrimbit{bit} trimbit{bit} 0 {code >> bit & 1}\n"
+                     f"Btrim{bit} trimsource{bit} 0 V=v(trimbit{bit})*v(VRECT)\n"
+                     f"Rtrim{bit} trimsource{bit} TRIM{bit} 1k" for bit in (3, 2, 1, 0)) + "\n"
+
+
 def deck(corner, load_ohms):
     """Macro, antenna fixture, VRECT hold, load and pin drivers."""
     return f"""* fathar carrier bench
@@ -112,19 +119,7 @@ CPG PG 0 50f
 Vpdlevel pdlevel 0 pwl(0 1 100n 1 101n 0)
 Bpd pdsource 0 V=v(pdlevel)*v(VRECT)
 Rpd pdsource PD 1k
-Vtrimbit3 trimbit3 0 1
-Btrim3 trimsource3 0 V=v(trimbit3)*v(VRECT)
-Rtrim3 trimsource3 TRIM3 1k
-Vtrimbit2 trimbit2 0 0
-Btrim2 trimsource2 0 V=v(trimbit2)*v(VRECT)
-Rtrim2 trimsource2 TRIM2 1k
-Vtrimbit1 trimbit1 0 0
-Btrim1 trimsource1 0 V=v(trimbit1)*v(VRECT)
-Rtrim1 trimsource1 TRIM1 1k
-Vtrimbit0 trimbit0 0 0
-Btrim0 trimsource0 0 V=v(trimbit0)*v(VRECT)
-Rtrim0 trimsource0 TRIM0 1k
-"""
+{trim_inputs()}"""
 
 
 # ----------------------------------------------------------------------------
@@ -179,7 +174,7 @@ class Receiver:
     # Blocks at rest
     # ------------------------------------------------------------------------
 
-    def blocks_curve(self, load_ohms, voltages=tuple(np.round(np.arange(0.4, 2.25, 0.1), 2))):
+    def blocks_curve(self, load_ohms, voltages=tuple(np.round(np.arange(0.4, 2.3, 0.15), 2))):
         """Settled supply current of reference, regulator and reset against VRECT, with the carrier off.
 
         The search compares the rectifier with this curve rather than with the blocks' momentary current, which
@@ -241,24 +236,24 @@ class Receiver:
         return time
 
     def settle(self, amplitude, load_ohms, vrect=1.1, source=None):
-        """Settled point in two passes. The first finds VRECT and the source amplitude. Its VRECT steps of tens of
-        millivolts disturb the reference and the LDO for about 1.5 us, so the second starts again from the carrier
-        being switched on with VRECT held at the first pass's answer, and needs only small steps.
+        """Settled point in two passes. The first searches VRECT and the source amplitude. Its VRECT steps of tens
+        of millivolts disturb the reference and the LDO for about 1.5 us, so the second starts again from the
+        carrier being switched on with VRECT held at the first pass's answer, and takes one more trial there.
 
         A point that is not accepted still gives its figures: settle_error_mv and amplitude_error_pct tell how
         far it is from acceptance, and rows of their own judge them."""
         self.blocks_curve(load_ohms)
-        first = self.search(amplitude, load_ohms, vrect, source or amplitude / 6, trials=16)
+        first = self.search(amplitude, load_ohms, vrect, source or amplitude / 7.3, trials=12)
         vrect, _, source, measured = first[-1]
-        self.history = first + self.search(amplitude, load_ohms, vrect, source * (amplitude / measured) ** 0.7, trials=10)
+        self.history = first + self.search(amplitude, load_ohms, vrect, source * amplitude / measured, trials=1, cycles=80)
         return self.history
 
-    def search(self, amplitude, load_ohms, vrect, source, trials=24, cycles=40):
+    def search(self, amplitude, load_ohms, vrect, source, trials=12, cycles=40):
         """Search on the held VRECT for zero net storage current, with the source scaled to the pin amplitude.
 
         Each trial continues from the last one's full state. The root comes from a straight line through the
         latest trials, so that one noisy reading can't throw the search, and once the trials straddle the root
-        they are made longer, up to four times, so that slow bias nodes average out.
+        they are made twice as long, so that slow bias nodes average out.
         """
         self.start(vrect, source, load_ohms)
         self.run_cycles(300)
@@ -281,12 +276,12 @@ class Receiver:
             if self.amplitude_error <= 0.01 and self.settle_error <= 1e-3:
                 return history
             if len(history) > 1 and history[-2][1] * surplus < 0:
-                cycles = min(2 * cycles, 160)
+                cycles = min(2 * cycles, 80)
             # steps grow while the surplus keeps its sign, for a flat stretch where the slope says little
             same = next((count for count, entry in enumerate(reversed(history)) if entry[1] * surplus <= 0), len(history))
             step = -surplus / slope * 2 ** max(same - 2, 0)
             vrect = min(max(vrect + float(np.clip(step, -0.08, 0.08)), 0.3), 2.3)
-            source *= (amplitude / measured) ** 0.7
+            source *= amplitude / measured
             if trial < trials - 1:
                 self.command(f"alter vhold dc={vrect}")
                 self.command(f"alter vamplitude dc={source}")
@@ -345,15 +340,23 @@ def _slope(history, steepest=-3e-3, flattest=-0.2e-3):
     return float(np.clip(np.polyfit(voltages, currents, 1)[0], steepest, flattest))
 
 
-def pick_code(readings, target, tolerance=0.5e-3):
+def pick_code(readings, target, share=0.25):
     """The code whose reading lies nearest target, from readings that must be monotonic in code.
 
-    A flat step (a missing code) is allowed, and so is a reversal within tolerance, which is below a tenth of
-    the trim step and comes from the reading's own settling. A larger reversal is not."""
+    A flat step (a missing code) is allowed, and so is a reversal of less than share of the mean step, which a
+    binary trim with a differential error near one step gives. A larger reversal (a swapped or dead bit) is not."""
     readings = np.asarray(readings, dtype=float)
     if readings.size < 2 or not np.all(np.isfinite(readings)):
         raise BenchError("the trim search needs a finite reading for every code")
     steps = np.diff(readings) * np.sign(readings[-1] - readings[0])
-    if readings[-1] == readings[0] or np.any(steps < -tolerance):
+    if readings[-1] == readings[0] or np.any(steps < -share * abs(readings[-1] - readings[0]) / (readings.size - 1)):
         raise BenchError("VREG is not monotonic in the trim code: " + " ".join(f"{value:.4f}" for value in readings))
     return int(np.argmin(np.abs(readings - target)))
+
+
+def largest_reversal(readings):
+    """Largest step of the trim readings against their overall direction, zero for a monotonic set."""
+    readings = np.asarray(readings, dtype=float)
+    steps = np.diff(readings) * np.sign(readings[-1] - readings[0])
+    return float(max(0.0, -steps.min()))
+

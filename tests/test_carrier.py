@@ -27,6 +27,13 @@ def test_pick_code_accepts_a_missing_code():
     assert carrier.pick_code(readings[::-1], readings[7] + 1e-4) == 8
 
 
+def test_largest_reversal_in_both_directions():
+    readings = [0.95, 0.96, 0.958, 0.97, 0.98]
+    assert carrier.largest_reversal(readings) == pytest.approx(0.002)
+    assert carrier.largest_reversal(readings[::-1]) == pytest.approx(0.002)
+    assert carrier.largest_reversal(np.linspace(0.95, 1.05, 16)) == 0.0
+
+
 def test_pick_code_refuses_non_monotonic_or_missing_readings():
     readings = list(np.linspace(0.95, 1.05, 16))
     readings[9], readings[10] = readings[10], readings[9]

@@ -17,6 +17,7 @@ def run():
 
     figures["trim_code"] = code
     figures["trim_error_mv"] = abs(readings[code] - 1.0) * 1e3
+    figures["trim_reversal_mv"] = carrier.largest_reversal(readings) * 1e3
     return figures
 
 

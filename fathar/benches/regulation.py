@@ -14,7 +14,8 @@ def run():
 
     code, readings = receiver.trim()
     receiver.set_trim(code)
-    figures = {"trim_code": code, "trim_error_mv": abs(readings[code] - 1.0) * 1e3}
+    figures = {"trim_code": code, "trim_error_mv": abs(readings[code] - 1.0) * 1e3,
+               "trim_reversal_mv": carrier.largest_reversal(readings) * 1e3}
 
     lowest, highest, ripple, settling, amplitude_errors = [], [], [], [], []
     for name, amplitude, load, guess in POINTS:

@@ -11,7 +11,7 @@ RUNGS = (0.0, 0.3, 0.6, 0.9, 1.05)
 def run():
     corner = carrier.Corner.from_environment()
     receiver = carrier.Receiver(corner, load_ohms=10e3)
-    amplitude, source = 0.65, 0.65 / 6
+    amplitude, source = 0.65, 0.65 / 7.3
     receiver.start(RUNGS[0], source, load_ohms=10e3)
 
     figures = {}

@@ -21,7 +21,7 @@ def thevenin(corner):
     points = []
     for load, guess in ((10e3, 1.1), (100e3, 1.25)):
         receiver.blocks_curve(load)
-        receiver.history = receiver.search(0.7, load, guess, 0.7 / 6)
+        receiver.history = receiver.search(0.7, load, guess, 0.7 / 7.3)
         result = receiver.final()
         points.append((result["vrect_v"], (result["blocks_ua"] + result["limiter_ua"]) * 1e-6))
     (heavy_v, heavy_i), (light_v, light_i) = points
