@@ -4,7 +4,9 @@
 * Clamp at 1 mA
 * ----------------------------------------------------------------------------
 * The three cases set VRECT themselves, so the corner's vdd is not used.
-IA      0       VA      DC 1m
+* The feed is 1.2 mA because the rectifier cell on the same node leaks up to
+* 0.05 mA near 2 V with its pins at rest, and the limiter must carry 1 mA.
+IA      0       VA      DC 1.2m
 XrectA  0 0 VA 0 fathar_rectifier
 VMA     VA      VAL     DC 0
 XlimA   VAL 0 fathar_limiter
@@ -45,8 +47,8 @@ meas tran ia_avg    avg i(VMA)  from=15u to=20u
 meas tran ib_avg    avg i(VMB)  from=15u to=20u
 meas tran ic_avg    avg i(VMC)  from=15u to=20u
 
-* The clamp counts only if the limiter itself carries the 1 mA.
-if ( clamp_avg > 1 ) and ( clamp_pp >= 0 ) and ( clamp_pp < 1e-3 ) and ( ia_avg > 0.99e-3 )
+* The clamp counts only if the limiter itself carries at least 1 mA.
+if ( clamp_avg > 1 ) and ( clamp_pp >= 0 ) and ( clamp_pp < 1e-3 ) and ( ia_avg > 1e-3 )
   let clamp_v = clamp_avg
   echo "clamp_v = $&clamp_v"
 end
