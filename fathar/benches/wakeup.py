@@ -94,7 +94,8 @@ def release(corner, resistance):
     (corner.folder / "wakeup.log").write_text(done.stdout + done.stderr)
     found = {load: (float(final), float(settle)) for load, final, settle in
              re.findall(r"(?m)^load (\S+) final (\S+) settle (\S+)$", done.stdout)}
-    if done.returncode or set(found) != {"100k", "10k"} or re.search(r"(?im)^error|failed", done.stdout + done.stderr):
+    # gmin and source stepping may fail before the transient start succeeds; an error line or an abort may not
+    if done.returncode or set(found) != {"100k", "10k"} or re.search(r"(?im)^error|simulation\(s\) aborted|timestep too small", done.stdout + done.stderr):
         raise carrier.BenchError(f"the wake-up run failed; see {path.with_suffix('.log')}")
     return found
 
