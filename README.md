@@ -58,7 +58,54 @@ given in the following table.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/fathar.toml` on the
+schematic netlists with estimated wire loads. No figure is from an extracted layout
+yet, and the model is not built. Worst means the worst corner (or mismatch sample)
+for the limit. The carrier benches run the whole macro; the other rows come from
+block decks fed from the corner's supply through 2 kOhm onto the rectifier cell.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 0.998 V | tt | met |
+| VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 0.990 V | slow_cold | met |
+| PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 0.991 V | slow_cold | met |
+| Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.0% | fast_hot | met |
+| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.844 V | tt | missed, no value at slow_cold |
+| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.016 V | fast_hot | met at tt and fast_hot, no value at slow_cold |
+| Ripple on VREG (`regulation`) | at most 10 mV | 0.97 mV | fast_hot | met at tt and fast_hot, no value at slow_cold |
+| Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.839 V | tt sample 3 | missed |
+| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.006 V | tt sample 6 | met |
+| Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.69 us | slow_cold | missed at slow_cold |
+| PG after carrier start (model) | at most 10 us | | | not built |
+| Model against transistors (model) | at most 3% | | | not built |
+| Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.5 nA | fast_hot | met |
+| Quiescent current (`quiescent`) | at most 8 uA | 4.10 uA | tt | met |
+| LDO phase margin, 10 to 100 uA (`regulator_loop`) | at least 45 deg | 70.1 deg | fast_hot | met |
+| Reference start-up (`reference_start`) | at most 5 us | 0.66 us | slow_cold | met |
+| Reference drift after trim (`reference`, stretch) | at most 150 ppm/C | 188 ppm/C | slow_cold | missed |
+| Reset hysteresis (`reset`, stretch) | at least 50 mV | 55.0 mV | slow_cold | met |
+
+The design's own rows are listed next.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.854 V | tt | missed |
+| PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 165 ns | slow_cold | missed |
+| Least charging current on the start-up ladder (`startup`) | at least 1 uA | 4.9 uA | slow_cold | met |
+| Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.12 V | fast_hot | met |
+| Limiter leakage at 1.35 V (`limiter`) | at most 1 uA | 0.15 uA | fast_hot | met |
+| Least VREG on 10-100-10 uA steps (`load_step`) | at least 0.87 V | 0.882 V | fast_hot | met |
+| LDO DC loop gain (`regulator_loop`) | at least 60 dB | 73.9 dB | slow_cold | met |
+| Settled-point error, receiver | at most 1 mV | 7.9 mV | fast_hot | missed |
+| Settled-point amplitude, receiver | at most 1% | 1.46% | slow_cold | missed |
+
+At 700 mV and 100 uA the receiver bench gives VRECT of 1.085 V (tt), 1.049 V
+(slow_cold) and 1.085 V (fast_hot), an efficiency of 44.2%, 48.4% and 39.0%, and
+an input of 972 Ohm in parallel with 5.05 pF at tt, for which the source needs
+95.9 mV. The limiter clamp row was measured again after its deck's feed was raised
+from 1 mA to 1.2 mA, so that the limiter itself carries 1 mA beside the
+rectifier's leakage. Every open item, with its reason, is listed in
+`signoff/pending`.
 
 ## 3. Use
 
