@@ -186,21 +186,30 @@ class Receiver:
         self.set_trim(self.code)
         self.command("save time " + " ".join(f"i(vmeter_{name.lower()})" for name in METERED if name != "Xlimiter"))
         currents = []
+        kept = []
         for voltage in voltages:
             self.command(f"alter vhold dc={voltage}")
-            self.command("destroy all")
             try:
+                self.command("destroy all")
                 self.command("tran 20n 6u 0 20n")
             except SpiceError:
                 # a start-up edge can stall the coarse step; one retry on a finer one
-                self.command("destroy all")
-                self.command("tran 2n 6u 0 2n")
+                try:
+                    self.command("destroy all")
+                    self.command("tran 2n 6u 0 2n")
+                except SpiceError as error:
+                    self.session.note(f"rest run at {voltage} V left out: {error}")
+                    continue
             time = self.vector("time")
             if abs(time[-1] - 6e-6) > 1e-9:
                 raise BenchError(f"the rest run at {voltage} V stopped early")
             total = sum(self.vector(f"i(vmeter_{name.lower()})") for name in METERED if name != "Xlimiter")
+            kept.append(voltage)
             currents.append(measure.mean(time, total, 5e-6, 6e-6))
-        self.rest = (np.array(voltages, dtype=float), np.array(currents))
+        # the curve is interpolated, so a lone point left out costs little; many would leave it unknown
+        if len(kept) < 0.8 * len(voltages):
+            raise BenchError(f"only {len(kept)} of {len(voltages)} rest runs of the blocks converged")
+        self.rest = (np.array(kept, dtype=float), np.array(currents))
         return self.rest
 
     # ------------------------------------------------------------------------

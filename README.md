@@ -70,9 +70,9 @@ block decks fed from the corner's supply through 2 kOhm onto the rectifier cell.
 | VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 0.990 V | slow_cold | met |
 | PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 0.991 V | slow_cold | met |
 | Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.0% | fast_hot | met |
-| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.844 V | tt | missed, no value at slow_cold |
-| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.016 V | fast_hot | met at tt and fast_hot, no value at slow_cold |
-| Ripple on VREG (`regulation`) | at most 10 mV | 0.97 mV | fast_hot | met at tt and fast_hot, no value at slow_cold |
+| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.769 V | slow_cold | missed |
+| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.016 V | fast_hot | met |
+| Ripple on VREG (`regulation`) | at most 10 mV | 6.9 mV | slow_cold | met |
 | Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.839 V | tt sample 3 | missed |
 | Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.006 V | tt sample 6 | met |
 | Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.69 us | slow_cold | missed at slow_cold |
@@ -89,7 +89,7 @@ The design's own rows are listed next.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.854 V | tt | missed |
+| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.811 V | slow_cold | missed |
 | PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 165 ns | slow_cold | missed |
 | Least charging current on the start-up ladder (`startup`) | at least 1 uA | 4.9 uA | slow_cold | met |
 | Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.12 V | fast_hot | met |
@@ -102,9 +102,13 @@ The design's own rows are listed next.
 At 700 mV and 100 uA the receiver bench gives VRECT of 1.085 V (tt), 1.049 V
 (slow_cold) and 1.085 V (fast_hot), an efficiency of 44.2%, 48.4% and 39.0%, and
 an input of 972 Ohm in parallel with 5.05 pF at tt, for which the source needs
-95.9 mV. The limiter clamp row was measured again after its deck's feed was raised
-from 1 mA to 1.2 mA, so that the limiter itself carries 1 mA beside the
-rectifier's leakage. Every open item, with its reason, is listed in
+95.9 mV. Three parts were run again after that run, with
+`signoff sim` on the same netlists: the limiter deck after its feed was raised from
+1 mA to 1.2 mA, so that the limiter itself carries 1 mA beside the rectifier's
+leakage; the regulation bench at slow_cold after one carrier-off rest run of the
+blocks that fails its operating point was left out of the interpolated curve
+instead of stopping the bench; and the wake-up figure at slow_cold, which the
+release run printed but the bench had refused on a gmin-stepping warning. Every open item, with its reason, is listed in
 `signoff/pending`.
 
 ## 3. Use
