@@ -25,6 +25,9 @@ TMAX = 5e-9
 # Blocks whose supply current counts as delivered power
 METERED = ("Xreference", "Xregulator", "Xreset", "Xlimiter")
 
+# Meters of the blocks whose current is delivered power, the limiter's being a loss
+SUPPLIED = tuple(f"i(vmeter_{name.lower()})" for name in METERED if name != "Xlimiter")
+
 class BenchError(RuntimeError):
     """A carrier run that can't give a trustworthy figure."""
 
@@ -184,7 +187,7 @@ class Receiver:
         self.command("alter vamplitude dc=0")
         self.command("alter rhold 20")
         self.set_trim(self.code)
-        self.command("save time " + " ".join(f"i(vmeter_{name.lower()})" for name in METERED if name != "Xlimiter"))
+        self.command("save time " + " ".join(SUPPLIED))
         currents = []
         kept = []
         for voltage in voltages:
@@ -203,7 +206,7 @@ class Receiver:
             time = self.vector("time")
             if abs(time[-1] - 6e-6) > 1e-9:
                 raise BenchError(f"the rest run at {voltage} V stopped early")
-            total = sum(self.vector(f"i(vmeter_{name.lower()})") for name in METERED if name != "Xlimiter")
+            total = sum(self.vector(name) for name in SUPPLIED)
             kept.append(voltage)
             currents.append(measure.mean(time, total, 5e-6, 6e-6))
         # the curve is interpolated, so a lone point left out costs little; many would leave it unknown
@@ -273,7 +276,7 @@ class Receiver:
             pins = self.vector("v(rfp)") - self.vector("v(rfn)")
             measured = measure.amplitude(time, pins, start, stop)
             # rectifier less limiter, against what the blocks draw once settled at this VRECT
-            delivered = self.vector("i(vhold)") + sum(self.vector(f"i(vmeter_{name.lower()})") for name in METERED if name != "Xlimiter")
+            delivered = self.vector("i(vhold)") + sum(self.vector(name) for name in SUPPLIED)
             level = measure.mean(time, self.vector("v(vrect)"), start, stop)
             surplus = measure.mean(time, delivered, start, stop) - float(np.interp(level, *self.rest))
             history.append((vrect, surplus, source, measured))
@@ -309,7 +312,7 @@ class Receiver:
         value = lambda name: vectors[name.lower()]
         pins = value("v(rfp)") - value("v(rfn)")
         current = (value("i(vpinp)") - value("i(vpinn)")) / 2
-        blocks = sum(value(f"i(vmeter_{name.lower()})") for name in METERED if name != "Xlimiter")
+        blocks = sum(value(name) for name in SUPPLIED)
         vrect = value("v(vrect)")
         figures = {
             "vreg_v": measure.mean(time, value("v(vreg)"), start, stop),
