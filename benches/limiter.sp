@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Clamp at 1 mA
 * ----------------------------------------------------------------------------
-* The three cases set VRECT themselves, so the corner's vdd is not used.
+* The three cases set VRECT themselves, so the corner's vdd is not used. The
+* 1.5 V case is the limiter's share of the quiescent current at tt.
 * The feed is 1.2 mA because the rectifier cell on the same node leaks up to
 * 0.05 mA near 2 V with its pins at rest, and the limiter must carry 1 mA.
 IA      0       VA      DC 1.2m

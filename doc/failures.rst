@@ -188,8 +188,16 @@ gated by the core's own state.
 ------------------------------
 
 Two PMOS diodes and the shunt spread 0.56 V at 1 uA between slow_cold and
-fast_hot. A long PMOS sensor with its gate on VSS, driving an rhigh pull-down on
-the shunt gate, replaced the stack.
+fast_hot, because the shunt's own threshold and the stack's current into the
+pull-down sat in series with the stack. A second stack of two NMOS diodes in the
+substrate spread 0.73 V, since body effect raised the upper diode's threshold.
+The kept stack is one long PMOS diode over one long NMOS diode with its source
+on VSS, and a PMOS mirror copies its current into the rhigh pull-down of the
+shunt gate. The shunt's threshold is then out of the series path, and the
+pull-down's higher value at the slow and cold end lowers the knee there. At 1 mA
+the clamp spreads 0.14 V (1.90 to 2.05 V over the three corners and both
+crossings, DC sweep of the limiter alone). A 130 Ohm rppd source resistor keeps
+the shunt to 3 to 5 mA at 2.2 V.
 
 5.2 Slow reset comparator
 -------------------------

@@ -26,7 +26,8 @@ four device types have their bias clamped by a replica near 0.45 V, so the
 rectifier does not conduct from VRECT to VSS without a carrier. The stage-1 output
 VD1 and the storage node VRECT (250 pF) are internal and external nodes.
 
-VRECT supplies a shunt limiter (a long PMOS sensor driving a shunt NMOS), a MOS-only
+VRECT supplies a shunt limiter (a PMOS and NMOS diode stack mirrored onto the gate of a
+shunt NMOS), a MOS-only
 self-biased reference (VREF about 0.80 V, 4-bit trim, two 200 nA bias sinks and a
 settled flag), a capless LDO with a two-stage Miller error amplifier and a PMOS
 pass device (W/L 1000, C_L 19.8 pF), and a power-on reset that compares VREG x 0.87
@@ -38,7 +39,7 @@ The cells are listed below.
 |---|---|---|
 | `fathar_tuning` | `netlist/fathar_tuning.spice` | C_T, two anti-parallel 1.87 pF halves |
 | `fathar_rectifier` | `netlist/fathar_rectifier.spice` | two stages, C_P 2 x 24 pF, C_S 250 pF, gate coupling and bias clamps |
-| `fathar_limiter` | `netlist/fathar_limiter.spice` | PMOS sensor, rhigh pull-down, shunt NMOS |
+| `fathar_limiter` | `netlist/fathar_limiter.spice` | diode stack, mirror, rhigh pull-down, degenerated shunt NMOS |
 | `fathar_reference` | `netlist/fathar_reference.spice` | self-biased core, start-up, trim, bias sinks, READY |
 | `fathar_regulator` | `netlist/fathar_regulator.spice` | error amplifier, gate driver, pass device, divider, C_L |
 | `fathar_reset` | `netlist/fathar_reset.spice` | divider, comparator with hysteresis, gating, PG driver |
