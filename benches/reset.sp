@@ -8,13 +8,23 @@ RSUP    SUP     VRECT   2k
 Xrect   0 0 VRECT 0 fathar_rectifier
 
 * ----------------------------------------------------------------------------
-* Reference stand-in
+* References and trim
 * ----------------------------------------------------------------------------
-VREFS   REFS    0       DC 0.8
-RREF    REFS    VREF    100k
-IBIAS1  IBIAS1  0       DC 200n
-IBIAS2  IBIAS2  0       DC 200n
-IBIAS3  IBIAS3  0       DC 200n
+* XREFA runs and feeds X1 and X2. XREFB is powered down with X3, as in the
+* macro, so X3's bias sink is off. Each TRIM pin is tied through 1 kOhm to
+* VRECT (bit set) or to VSS, and the other resistor of the pair (1 TOhm)
+* stands for the open tie.
+XREFA   VRECT 0 PDA TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS2 IBIAS1 READYA fathar_reference
+XREFB   VRECT 0 PD3 TRIM3 TRIM2 TRIM1 TRIM0 VREFB IBLDOB IBIAS3 READYB fathar_reference
+RT3H    VRECT   TRIM3   1k
+RT3L    TRIM3   0       1T
+RT2H    VRECT   TRIM2   1T
+RT2L    TRIM2   0       1k
+RT1H    VRECT   TRIM1   1T
+RT1L    TRIM1   0       1k
+RT0H    VRECT   TRIM0   1T
+RT0L    TRIM0   0       1k
+RPDA    0       PDA     1k
 
 * ----------------------------------------------------------------------------
 * VREG drive
@@ -29,28 +39,52 @@ CREG    VREG    0       20p
 * ----------------------------------------------------------------------------
 * Control levels
 * ----------------------------------------------------------------------------
+* X1 takes READY from the reference, X2 has READY held low and X3 has PD
+* high with READY high.
 VHIGH   HIGH    0       DC {vdd}
-RRDY1   HIGH    READY1  1k
 RPD1    0       PD1     1k
 RRDY2   0       READY2  1k
 RPD2    0       PD2     1k
 RRDY3   HIGH    READY3  1k
 RPD3    HIGH    PD3     1k
+CREFB   VREFB   0       5f
+CIBLB   IBLDOB  0       5f
 
 * ----------------------------------------------------------------------------
 * Cells
 * ----------------------------------------------------------------------------
 * X1 runs, X2 waits for READY and X3 is powered down.
-X1      VRECT 0 VREG VREF IBIAS1 READY1 PD1 PG1 fathar_reset
+X1      VRECT 0 VREG VREF IBIAS1 READYA PD1 PG1 fathar_reset
 X2      VRECT 0 VREG VREF IBIAS2 READY2 PD2 PG2 fathar_reset
 X3      VRECT 0 VREG VREF IBIAS3 READY3 PD3 PG3 fathar_reset
 CPG1    PG1     0       100f
 CPG2    PG2     0       100f
 CPG3    PG3     0       100f
 
-.save v(VREG) v(PG1) v(PG2) v(PG3)
+.save v(VREG) v(VREF) v(PG1) v(PG2) v(PG3) v(READYA)
 
 .control
+* Gmin and source stepping fail on the reference here at slow_cold, so the
+* operating points come from a 15 us start-up with the supplies ramped. The
+* first one places the trim as in the loop deck, from code 8 to the code
+* nearest VREF = 0.8 V, so that the thresholds judge the reset and not the
+* reference's spread.
+optran 0 0 0 20n 15u 2u
+op
+let code = 8 + floor((0.8 - v(VREF)) / (0.011 * v(VREF)) + 0.5)
+let code = max(0, min(15, code))
+set trim_code = "$&code"
+let bit3 = floor(code / 8)
+let bit2 = floor((code - 8 * bit3) / 4)
+let bit1 = floor((code - 8 * bit3 - 4 * bit2) / 2)
+let bit0 = code - 8 * bit3 - 4 * bit2 - 2 * bit1
+foreach bit 3 2 1 0
+  let high = 1e3 + (1 - bit{$bit}) * 1e12
+  let low = 1e3 + bit{$bit} * 1e12
+  alter RT{$bit}H = $&high
+  alter RT{$bit}L = $&low
+end
+echo "trim_code = $trim_code"
 tran 5n 52u 0 20n
 
 * PG is judged at half of VREG, its own supply.
