@@ -223,5 +223,18 @@ for 153 to 179 ns with VREG below 0.87 V. The comparator's lag is only a small p
 of it: VREF itself falls 5 to 7% within 0.4 us of the sag, so a comparator of VREG
 against VREF follows the sag down. A sense of VREF against a held copy of itself,
 tried in scratch, cut the fast_hot case from 234 to 105 ns but held VREF low at
-start-up and failed at slow_cold. This failure is not fixed yet.
+start-up and failed at slow_cold.
+
+Two further changes were tried on the reset_sequence deck at tt, where PG stayed
+high for 156 ns. A 0.5 pF capacitor from VPG to VRECT in the reference slowed the
+sag of VREF (98.3% instead of 97.5% of its final value 0.1 us into the sag) and
+gave 114 ns. A 1 pF capacitor from the pass gate to VRECT then gave 114 ns again,
+because VREG drops 1.6% more than VREF within 0.1 us and the pass gate was not
+the cause. Even an ideal comparator would trip only near 40.5 us, after VREG has
+crossed 0.87 V at 40.43 us, since its threshold sags with VREF. A level detector
+on VRECT cannot serve either, as the deck starts at 0.98 V at slow_cold and at
+1.27 V at tt, and a slope detector would also trip on a 10 to 100 uA load step,
+which sags VRECT at the same 0.36 V/us through the rectifier's source resistance.
+A detector of the carrier itself, ahead of the rectifier, is the remaining
+option. Both capacitors were removed and this failure is not fixed yet.
 
