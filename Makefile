@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff pending receiver lock clean
+.PHONY: check test signoff pending receiver crossings lock clean
 
 # ----------------------------------------------------------------------------
 # Test
@@ -33,6 +33,13 @@ pending:
 
 receiver:
 	$(SIGNOFF) sim signoff/fathar.toml receiver --corner tt
+
+# Block decks at the corner crossings, outside CI. The results page keeps the
+# failures, and the target fails with the run.
+crossings:
+	@status=0; $(SIGNOFF) run crossings/crossings.toml -j 2 || status=$$?; \
+	$(PYTHON) crossings/table.py build/signoff/crossings doc/crossings.rst || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -118,6 +118,37 @@ waveforms are now read back through a raw file. The drain currents of the
 compact model still came back as zeros, so the reverse charge of each device
 type is not yet reported.
 
+2.8 Operating points of the reference with the LDO
+--------------------------------------------------
+
+With the reference cell in place of the ideal 0.8 V source, the loop deck's
+operating points failed: neither the first Newton iteration, gmin stepping nor
+source stepping converged, and ngspice's transient fallback took seconds per
+point or stopped with a time step too small. Nodesets taken from an earlier
+solution converged quickly but left the soft-start node at 0.47 V with 62 nA
+unbalanced, because the compact model flags no unconverged device current, and
+the loop gain at slow_cold then read 26 to 64 dB instead of 75 to 84 dB. Every
+operating point of the loop, load-step and reset decks now comes from a 15 us
+start-up with the supplies ramped over 2 us, and the feed and trim are changed
+with alter, since a reset reloads the model library.
+
+2.9 Release moved by power-down nodes
+-------------------------------------
+
+In the load-step deck the second case, run after a reset, released 0.8 us later
+than the first at tt, because nodes that float in power-down started from
+different operating points. Both cases now start from a reloaded circuit.
+
+2.10 Power-down feed through the limiter
+----------------------------------------
+
+Raising the source by the supply current read at the last VRECT crawled towards
+2.2 V, since the limiter's slope of some 30 Ohm makes each step recover only 1.5%
+of the error through 2 kOhm. The current at 2.2 V is now read with the feed
+shorted, but the operating point through the feed then sat 28 to 43 mV below the
+settled transient, so the source is corrected from transient runs, by the
+limiter's slope first and by a secant after.
+
 3. Regulator
 ============
 
@@ -151,6 +182,20 @@ deck's operating point (fast_hot, VREG 0.71 V) and was dropped.
 
 A 0.2 ns release edge injected 47 uA for 0.1 ns into C_L at fast_hot. The
 release inverter now has L = 1 um, for an edge of about 5 ns.
+
+3.5 Slow wake-up at slow_cold
+-----------------------------
+
+Fed from 1.2 V through 3 kOhm at slow_cold, VREG settles 5.78 us after PD is
+released. READY follows 1.5 us after the release, the pass gate then slews 0.6 V
+from VRECT for about 1 us before the pass device conducts, and C_L charges at the
+capped 14 uA for 1.5 us. A smaller READY capacitor (56 fF), a driver cap of
+2.1 uA and a soft ramp twice as fast gave 5.86 us at slow_cold and an inrush of
+56 uA at fast_hot. Holding the pass gate during the hold at a diode one
+hundredth of the pass device, fed by a 100 nA sink, gave 3.88 us and 8.7 uA at
+slow_cold, but 5.15 us instead of 4.84 us at tt, where the LDO's bias comes up
+only together with READY, and left fast_hot at 2.87 us with 37 uA. Neither
+change was kept, and this failure is not fixed yet.
 
 4. Reference
 ============
@@ -191,13 +236,19 @@ Two PMOS diodes and the shunt spread 0.56 V at 1 uA between slow_cold and
 fast_hot, because the shunt's own threshold and the stack's current into the
 pull-down sat in series with the stack. A second stack of two NMOS diodes in the
 substrate spread 0.73 V, since body effect raised the upper diode's threshold.
-The kept stack is one long PMOS diode over one long NMOS diode with its source
-on VSS, and a PMOS mirror copies its current into the rhigh pull-down of the
-shunt gate. The shunt's threshold is then out of the series path, and the
-pull-down's higher value at the slow and cold end lowers the knee there. At 1 mA
-the clamp spreads 0.14 V (1.90 to 2.05 V over the three corners and both
-crossings, DC sweep of the limiter alone). A 130 Ohm rppd source resistor keeps
-the shunt to 3 to 5 mA at 2.2 V.
+The kept stack is one PMOS diode over one NMOS diode with its source on VSS, and
+a PMOS mirror copies its current into the rhigh pull-down of the shunt gate. The
+shunt's threshold is then out of the series path, and the pull-down's higher
+value at the slow and cold end lowers the knee there. That correlation fails at
+the crossings: with 20 um diodes, 2.4 MOhm and a 2000 um shunt the clamp reached
+2.239 V at ss with best-case passives. A search over the diode length, mirror
+ratio, pull-down and shunt width found every variant spreading about 0.5 V at
+1 mA over the corners and crossings, so the kept sizes (10 um diodes, 1.2 MOhm,
+a 4000 um shunt over 65 Ohm of rppd) balance the two ends: 2.16 V at 1 mA at ss
+with best-case passives and 0.90 uA at 1.35 V at ff with worst-case passives, in
+DC sweeps of the limiter alone. A 4.9 MOhm pull-down on the same shunt rang at
+10 to 20 mV on a 250 pF node fed from a current source, and a 1 pF capacitor from
+VRECT to the gate made it worse.
 
 5.2 Slow reset comparator
 -------------------------

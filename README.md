@@ -120,6 +120,7 @@ Two commands cover normal work:
 |---|---|
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
 | `make check` | pytest, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make crossings` | the shortest deck of each block at the corner crossings of `crossings/crossings.toml`, outside CI, with its results in `doc/crossings.rst` |
 
 Both need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a
@@ -136,6 +137,13 @@ fixture, trim the reference at 27 C in the same session, search the settled VREC
 with the storage node held through a bench resistor, and measure the last 50 of
 140 cycles after the resistor is opened. The measurements in `fathar/measure.py`
 have pytest cases on synthetic waveforms in `tests/`.
+
+The block decks feed the reference, LDO and reset from a source through 2 kOhm
+onto the rectifier cell and use the reference cell itself, whose trim is placed
+at the corner (the code nearest VREF = 0.8 V) in the loop, load-step and reset
+decks. Their operating points come from a 15 us start-up with the supplies ramped,
+because gmin and source stepping do not converge on the reference together with
+the LDO.
 
 The design failures met so far are kept in `doc/failures.rst`, and the review
 findings with the run that covers each in `doc/design_review.rst`.
