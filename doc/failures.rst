@@ -194,8 +194,12 @@ capped 14 uA for 1.5 us. A smaller READY capacitor (56 fF), a driver cap of
 56 uA at fast_hot. Holding the pass gate during the hold at a diode one
 hundredth of the pass device, fed by a 100 nA sink, gave 3.88 us and 8.7 uA at
 slow_cold, but 5.15 us instead of 4.84 us at tt, where the LDO's bias comes up
-only together with READY, and left fast_hot at 2.87 us with 37 uA. Neither
-change was kept, and this failure is not fixed yet.
+only together with READY, and left fast_hot at 2.87 us with 37 uA. Doubling the
+driver cap alone gave 5.29 us at slow_cold, 3.48 us at tt and 2.28 us at
+fast_hot, with an inrush of 26, 37 and 55 uA, since the cap follows the bias
+current, which is highest at fast_hot. None of the three changes was kept, and
+this failure is not fixed yet. The inrush of the kept design is already 37 uA at
+fast_hot in the same deck.
 
 4. Reference
 ============
