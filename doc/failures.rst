@@ -199,7 +199,9 @@ driver cap alone gave 5.29 us at slow_cold, 3.48 us at tt and 2.28 us at
 fast_hot, with an inrush of 26, 37 and 55 uA, since the cap follows the bias
 current, which is highest at fast_hot. None of the three changes was kept, and
 this failure is not fixed yet. The inrush of the kept design is already 37 uA at
-fast_hot in the same deck.
+fast_hot in the same deck. At tt the LDO's bias node settles 0.8 us after the
+reference's core, because its 200 nA discharges the driver cap's gate from
+VRECT, so READY finds the first stage still unbiased there.
 
 4. Reference
 ============
