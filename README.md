@@ -26,7 +26,8 @@ four device types have their bias clamped by a replica near 0.45 V, so the
 rectifier does not conduct from VRECT to VSS without a carrier. The stage-1 output
 VD1 and the storage node VRECT (250 pF) are internal and external nodes.
 
-VRECT supplies a shunt limiter (a long PMOS sensor driving a shunt NMOS), a MOS-only
+VRECT supplies a shunt limiter (a PMOS and NMOS diode stack mirrored onto the gate of a
+shunt NMOS), a MOS-only
 self-biased reference (VREF about 0.80 V, 4-bit trim, two 200 nA bias sinks and a
 settled flag), a capless LDO with a two-stage Miller error amplifier and a PMOS
 pass device (W/L 1000, C_L 19.8 pF), and a power-on reset that compares VREG x 0.87
@@ -38,7 +39,7 @@ The cells are listed below.
 |---|---|---|
 | `fathar_tuning` | `netlist/fathar_tuning.spice` | C_T, two anti-parallel 1.87 pF halves |
 | `fathar_rectifier` | `netlist/fathar_rectifier.spice` | two stages, C_P 2 x 24 pF, C_S 250 pF, gate coupling and bias clamps |
-| `fathar_limiter` | `netlist/fathar_limiter.spice` | PMOS sensor, rhigh pull-down, shunt NMOS |
+| `fathar_limiter` | `netlist/fathar_limiter.spice` | diode stack, mirror, rhigh pull-down, degenerated shunt NMOS |
 | `fathar_reference` | `netlist/fathar_reference.spice` | self-biased core, start-up, trim, bias sinks, READY |
 | `fathar_regulator` | `netlist/fathar_regulator.spice` | error amplifier, gate driver, pass device, divider, C_L |
 | `fathar_reset` | `netlist/fathar_reset.spice` | divider, comparator with hysteresis, gating, PG driver |
@@ -119,6 +120,7 @@ Two commands cover normal work:
 |---|---|
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
 | `make check` | pytest, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make crossings` | the shortest deck of each block at the corner crossings of `crossings/crossings.toml`, outside CI, with its results in `doc/crossings.rst` |
 
 Both need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a
@@ -135,6 +137,13 @@ fixture, trim the reference at 27 C in the same session, search the settled VREC
 with the storage node held through a bench resistor, and measure the last 50 of
 140 cycles after the resistor is opened. The measurements in `fathar/measure.py`
 have pytest cases on synthetic waveforms in `tests/`.
+
+The block decks feed the reference, LDO and reset from a source through 2 kOhm
+onto the rectifier cell and use the reference cell itself, whose trim is placed
+at the corner (the code nearest VREF = 0.8 V) in the loop, load-step and reset
+decks. Their operating points come from a 15 us start-up with the supplies ramped,
+because gmin and source stepping do not converge on the reference together with
+the LDO.
 
 The design failures met so far are kept in `doc/failures.rst`, and the review
 findings with the run that covers each in `doc/design_review.rst`.
