@@ -113,8 +113,8 @@ XCDP2 VRECT BP2 cap_cmim w=51.6u l=51.6u
 * ----------------------------------------------------------------------------
 * Storage capacitor
 * ----------------------------------------------------------------------------
-* 250 pF: 83 pF of MIM in ten 8.3 pF units and 168 pF of thick-oxide gate
-* in thirty-five units placed under the MIM arrays, because the kit's MIM area
+* 250 pF: 83 pF of MIM in ten 8.3 pF units and 170 pF of thick-oxide gate
+* in thirty-six units placed under the MIM arrays, because the kit's MIM area
 * limit leaves no room for 250 pF of MIM beside C_P and the gate capacitors.
 * The gate units lose half their capacitance below 0.6 V, at start-up only.
 XCS00 VRECT VSS cap_cmim w=74.5u l=74.5u
@@ -162,6 +162,7 @@ XMS31 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
 XMS32 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
 XMS33 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
 XMS34 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
+XMS35 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
