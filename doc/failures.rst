@@ -50,6 +50,81 @@ switches never charged. The stage-2 NMOS is therefore twice as wide as the
 stage-1 NMOS. A PMOS in that place cannot switch, because its gate would need a
 swing larger than the node it switches.
 
+1.4 A quarter of the current at 650 mV
+--------------------------------------
+
+The first rectifier gave 28 uA at VRECT = 1.00 V, 650 mV and slow_cold, where
+106 uA is needed, because every switch sat 0.17 to 0.34 V below its threshold at
+the zero crossing. Runs with ideal bias sources on a scratch copy of the switches
+(650 mV across the pins from a floating 1 Ohm source, VRECT held) found the most
+current with every switch about 0.1 V below threshold: 136 uA at 1.00 V and
+slow_cold. The biases now come from diode-connected replicas fed from VRECT and
+VD1, the stage-2 NMOS sit in an isolated p-well at VD1, and C_P and the gate
+capacitors are larger. With the antenna fixture, the tuning cell and the
+limiter, VRECT held at 1.03 V and the source set for 650 mV at the pins, the
+rectifier gives 118 uA at slow_cold (124 uA at 656 mV).
+
+1.5 A pump from the pins alone stays near half the swing
+--------------------------------------------------------
+
+An auxiliary pump for a bias rail above VRECT was tried first, with three stages
+from the pins alone and 0.5 pF pump capacitors. With the stacked NMOS gates
+coupled from the opposite pin and bled to their own stage's top, it reached
+0.66 V after 3.3 us at slow_cold unloaded, and 0.32 V with 0.5 uA drawn. With
+DC cross-coupled stages in isolated p-wells it reached 0.63 V after 2.2 us, and
+six times wider devices changed neither figure. At slow_cold the pins give at
+most 0.65 V of gate drive, so every device conducts below threshold in both
+directions and each stage adds only about half its swing. The pump was dropped.
+The isolated stage-2 NMOS has no body effect, and its best bias is then within
+0.07 V of VRECT, so its replica is fed from VRECT and no rail above VRECT is
+needed.
+
+1.6 Efficiency at 700 mV lost at the gates
+------------------------------------------
+
+The first replica-set rectifier, with the switches 1.5 times the first sizes and
+4 pF gate capacitors, gave 27.0% at 700 mV and tt in the ``receiver`` bench. The
+kit's MOS model absorbs power at a driven gate (15 to 20 uW for a 300 um NMOS
+or 450 um PMOS driven 0.3 V peak at 915 MHz, least at 15 to 20 um fingers), so
+at fast_hot and 700 mV about 200 uW went into the rectifier with no output
+current at all. Biases at the 650 mV optimum also conducted backwards near the
+zero crossing at 700 mV. The replicas were made four times wider, which lowers
+every bias by about 0.05 V, the gate capacitors went to 3 pF, the switches to
+1.35 times the first sizes with 15 um fingers, and C_P to 64 pF a side, which
+costs no power. On the fixture run of 1.4 the rectifier gives 36.5% at tt
+(120 uA, 1.16 V) and 32.0% at fast_hot (107 uA, 1.14 V), and 118 uA at
+650 mV and slow_cold.
+
+1.7 MIM area
+------------
+
+The kit's DRC deck holds the MIM area of a chip to 174,800 um2 (MIM.gR). C_S of
+250 pF in MIM alone is 166,700 um2. C_S is now 83 pF of MIM and 170 pF of
+thick-oxide NMOS gate under and beside the MIM arrays, and the rectifier holds
+about 161,000 um2 of MIM.
+
+1.8 A coupling change that cost current
+---------------------------------------
+
+Coupling the stage-2 PMOS gates from X and Y instead of the pins, and bleeding
+the stage-1 PMOS gates to VSS without their replica, was tried so that the
+carrier's start would push those biases towards their replicas' fast side. On
+the fixture run of 1.4 it gave 112 uA at slow_cold instead of 124 uA, and 28.7%
+at fast_hot, so it was reverted.
+
+1.9 Bias kicks when the carrier starts
+--------------------------------------
+
+When the carrier starts from a carrier-off operating point, BN2 and BP2 are
+pulled 0.06 to 0.1 V away from their replicas within 50 cycles, and the feeds
+of well under a microampere restore them over about 1500 cycles. At tt with
+VRECT held at 1.03 V the current reads 36 uA after 50 cycles, 70 uA after 400
+and 112 uA after 1500, against 118 uA settled. Four times the decoupling on BN1
+and twice its feed changed the recovery by a few percent. Steps of VD1 or VRECT
+while the carrier runs are carried by the decoupling. This is not fixed. The
+carrier benches hand the rectifier's settled state to the macro instead of
+starting the macro's carrier from rest.
+
 2. Measurements and carrier runs
 ================================
 
