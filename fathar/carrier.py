@@ -6,6 +6,10 @@ import dataclasses
 import math
 import os
 import re
+import resource
+import sys
+import time as clock
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +51,44 @@ class Corner:
             raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
         return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
                    os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
+
+
+# ----------------------------------------------------------------------------
+# Bench process
+# ----------------------------------------------------------------------------
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(bench):
+    """Run a bench and print its figures; a run that can't give them ends the process non-zero with the reason."""
+    try:
+        with phase(Corner.from_environment(), "whole bench"):
+            figures = bench()
+        report(figures)
+    except (BenchError, measure.MeasureError, SpiceError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def cpu_seconds():
+    """CPU time of this process and of the finished ones it started."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@contextmanager
+def phase(corner, name):
+    """Wall and CPU time of one step of a bench, appended to phases.log in the run folder."""
+    wall, cpu = clock.monotonic(), cpu_seconds()
+    try:
+        yield
+    finally:
+        with open(corner.folder / "phases.log", "a") as log:
+            log.write(f"{name:<24} wall {clock.monotonic() - wall:8.1f} s   cpu {cpu_seconds() - cpu:8.1f} s\n")
 
 
 # ----------------------------------------------------------------------------
@@ -254,10 +296,13 @@ class Receiver:
 
         A point that is not accepted still gives its figures: settle_error_mv and amplitude_error_pct tell how
         far it is from acceptance, and rows of their own judge them."""
-        self.blocks_curve(load_ohms)
-        first = self.search(amplitude, load_ohms, vrect, source or amplitude / 7.3, trials=12)
+        with phase(self.corner, "carrier-off curve"):
+            self.blocks_curve(load_ohms)
+        with phase(self.corner, "search"):
+            first = self.search(amplitude, load_ohms, vrect, source or amplitude / 7.3, trials=12)
         vrect, _, source, measured = first[-1]
-        self.history = first + self.search(amplitude, load_ohms, vrect, source * amplitude / measured, trials=1, cycles=80)
+        with phase(self.corner, "second pass"):
+            self.history = first + self.search(amplitude, load_ohms, vrect, source * amplitude / measured, trials=1, cycles=80)
         return self.history
 
     def search(self, amplitude, load_ohms, vrect, source, trials=12, cycles=40):
@@ -303,7 +348,8 @@ class Receiver:
     def final(self, cycles=140, window=50):
         """Bench resistor opened, the run continued, figures taken over the last window cycles."""
         self.command("alter rhold 1e12")
-        self.run_cycles(cycles)
+        with phase(self.corner, "final"):
+            self.run_cycles(cycles)
         vectors = self.session.plot(self.corner.folder / "final.raw", self.saved[1:])
         self.names = sorted(vectors)
         time = vectors["time"]

@@ -2,8 +2,12 @@
 # startup.py    Start-up ladder of the whole macro at 650 mV
 # ============================================================================
 
-from .. import carrier, measure
-from . import main
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fathar import carrier, measure
 
 RUNGS = (0.0, 0.3, 0.6, 0.9, 1.05)
 
@@ -36,4 +40,4 @@ def run():
 
 
 if __name__ == "__main__":
-    main(run)
+    carrier.main(run)

@@ -2,8 +2,12 @@
 # regulation.py    Trimmed VREG at both ends of the carrier range
 # ============================================================================
 
-from .. import carrier
-from . import main
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fathar import carrier
 
 POINTS = (("low", 0.65, 10e3, 1.05), ("high", 0.90, 100e3, 1.6))
 
@@ -12,7 +16,8 @@ def run():
     corner = carrier.Corner.from_environment()
     receiver = carrier.Receiver(corner, load_ohms=10e3)
 
-    code, readings = receiver.trim()
+    with carrier.phase(corner, "trim"):
+        code, readings = receiver.trim()
     receiver.set_trim(code)
     figures = {"trim_code": code, "trim_error_mv": abs(readings[code] - 1.0) * 1e3,
                "trim_reversal_mv": carrier.largest_reversal(readings) * 1e3}
@@ -40,4 +45,4 @@ def run():
 
 
 if __name__ == "__main__":
-    main(run)
+    carrier.main(run)

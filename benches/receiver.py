@@ -2,15 +2,20 @@
 # receiver.py    Whole macro at 700 mV and 100 uA
 # ============================================================================
 
-from .. import carrier
-from . import main
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fathar import carrier
 
 
 def run():
     corner = carrier.Corner.from_environment()
     receiver = carrier.Receiver(corner, load_ohms=10e3)
 
-    code, readings = receiver.trim()
+    with carrier.phase(corner, "trim"):
+        code, readings = receiver.trim()
     receiver.set_trim(code)
     receiver.settle(amplitude=0.7, load_ohms=10e3, vrect=1.1)
     figures = receiver.final()
@@ -22,4 +27,4 @@ def run():
 
 
 if __name__ == "__main__":
-    main(run)
+    carrier.main(run)

@@ -4,9 +4,12 @@
 
 import re
 import subprocess
+import sys
+from pathlib import Path
 
-from .. import carrier
-from . import main
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fathar import carrier
 
 RELEASE = 1e-6
 STOP = 15e-6
@@ -110,4 +113,4 @@ def run():
 
 
 if __name__ == "__main__":
-    main(run)
+    carrier.main(run)

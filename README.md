@@ -128,9 +128,9 @@ prints.
 
 ## 4. Verification
 
-Every row of the specification has a bench in `benches/` (plain ngspice decks) or
-`fathar/benches/` (command benches that run the whole macro on the carrier through
-one ngspice session). The carrier benches drive the pins through the antenna
+Every row of the specification has a bench in `benches/`, either a plain ngspice
+deck or a Python command bench that runs the whole macro on the carrier through
+one ngspice session with the help of `fathar/`. The carrier benches drive the pins through the antenna
 fixture, trim the reference at 27 C in the same session, search the settled VRECT
 with the storage node held through a bench resistor, and measure the last 50 of
 140 cycles after the resistor is opened. The measurements in `fathar/measure.py`
