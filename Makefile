@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff pending receiver lock clean
+.PHONY: check test signoff pending receiver regulation wakeup startup startup-corners lock clean
 
 # ----------------------------------------------------------------------------
 # Test
@@ -31,8 +31,15 @@ pending:
 # Design runs
 # ----------------------------------------------------------------------------
 
-receiver:
-	$(SIGNOFF) sim signoff/fathar.toml receiver --corner tt
+receiver regulation wakeup startup:
+	$(SIGNOFF) sim -j 1 --samples 0 --out build/bench/$@ signoff/fathar.toml $@ --corner tt
+
+# Start from rest at the corners that CI leaves out, recorded in signoff/startup_corners.txt
+startup-corners:
+	mkdir -p build/bench
+	$(SIGNOFF) sim -j 2 --out build/bench/startup-corners signoff/fathar.toml startup --corner tt,fast_hot \
+	  > build/bench/startup-corners.log
+	$(PYTHON) benches/startup_corners.py build/bench/startup-corners > signoff/startup_corners.txt
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fathar import carrier
 
-POINTS = (("low", 0.65, 10e3, 1.05), ("high", 0.90, 100e3, 1.6))
+POINTS = {"low":  carrier.Point(amplitude=0.65, load_ohms=10e3,  vrect=1.05),
+          "high": carrier.Point(amplitude=0.90, load_ohms=100e3, vrect=1.6)}
 
 
 def run():
@@ -22,25 +23,28 @@ def run():
     figures = {"trim_code": code, "trim_error_mv": abs(readings[code] - 1.0) * 1e3,
                "trim_reversal_mv": carrier.largest_reversal(readings) * 1e3}
 
-    lowest, highest, ripple, settling, amplitude_errors = [], [], [], [], []
-    for name, amplitude, load, guess in POINTS:
-        receiver.settle(amplitude=amplitude, load_ohms=load, vrect=guess)
-        result = receiver.final()
-        lowest.append(result["vreg_min_v"])
-        highest.append(result["vreg_max_v"])
-        ripple.append(result["ripple_mv"])
-        settling.append(result["settle_error_mv"])
-        amplitude_errors.append(result["amplitude_error_pct"])
+    for name, point in POINTS.items():
+        with carrier.phase(corner, f"carrier-off curve {name}"):
+            point.rest = receiver.blocks_curve(point.load_ohms)
+    with carrier.phase(corner, "search"):
+        found = carrier.settle_points(corner, POINTS.values())
+
+    results = {}
+    for (name, point), settled in zip(POINTS.items(), found):
+        results[name] = result = receiver.final(point, settled)
         figures[f"vrect_{name}_v"] = result["vrect_v"]
         figures[f"vreg_{name}_v"] = result["vreg_v"]
         figures[f"power_good_{name}_v"] = result["power_good_v"]
+        figures[f"drift_{name}_mv"] = result["drift_mv"]
 
-    figures["vreg_min_v"] = min(lowest)
-    figures["vreg_max_v"] = max(highest)
-    figures["ripple_mv"] = max(ripple)
+    worst = lambda name, pick: pick(result[name] for result in results.values())
+    figures["vreg_min_v"] = worst("vreg_min_v", min)
+    figures["vreg_max_v"] = worst("vreg_max_v", max)
+    figures["ripple_mv"] = worst("ripple_mv", max)
     figures["vrect_min_v"] = figures["vrect_low_v"]
-    figures["settle_error_mv"] = max(settling)
-    figures["amplitude_error_pct"] = max(amplitude_errors)
+    figures["settle_error_mv"] = worst("settle_error_mv", max)
+    figures["amplitude_error_pct"] = worst("amplitude_error_pct", max)
+    figures["drift_mv"] = worst("drift_mv", max)
     return figures
 
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# startup.py    Start-up ladder of the whole macro at 650 mV
+# startup.py    Whole macro from rest on a 650 mV carrier
 # ============================================================================
 
 import sys
@@ -7,36 +7,27 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fathar import carrier, measure
+from fathar import carrier
 
-RUNGS = (0.0, 0.3, 0.6, 0.9, 1.05)
+AMPLITUDE = 0.65
+LOAD      = 10e3
+LEVEL     = 1.05
+LIMIT     = 4e-6
 
 
 def run():
     corner = carrier.Corner.from_environment()
-    receiver = carrier.Receiver(corner, load_ohms=10e3)
-    amplitude, source = 0.65, 0.65 / 7.3
-    receiver.start(RUNGS[0], source, load_ohms=10e3)
+    receiver = carrier.Receiver(corner, load_ohms=LOAD)
 
-    figures = {}
-    for rung in RUNGS:
-        receiver.command(f"alter vhold dc={rung}")
-        # three source corrections, then the rung's reading over its last 50 cycles
-        for _ in range(3):
-            time = receiver.run_cycles(20)
-            start, stop = measure.window(time, carrier.FREQUENCY, 10)
-            pins = receiver.vector("v(rfp)") - receiver.vector("v(rfn)")
-            source *= amplitude / measure.amplitude(time, pins, start, stop)
-            receiver.command(f"alter vamplitude dc={source}")
-        time = receiver.run_cycles(100)
-        start, stop = measure.window(time, carrier.FREQUENCY, 50)
-        pins = receiver.vector("v(rfp)") - receiver.vector("v(rfn)")
-        label = f"{rung:.2f}".replace(".", "v")
-        figures[f"charge_{label}_ua"] = measure.mean(time, receiver.vector("i(vhold)"), start, stop) * 1e6
-        figures[f"pins_{label}_mv"] = measure.amplitude(time, pins, start, stop) * 1e3
+    # source amplitude for 650 mV at the pins at the settled point
+    with carrier.phase(corner, "source"):
+        source, pins = receiver.source_for(AMPLITUDE, LEVEL, LOAD)
 
-    figures["least_charge_ua"] = min(value for name, value in figures.items() if name.startswith("charge_"))
-    return figures
+    # A start that never reaches LEVEL reports the run's length, which fails the row.
+    with carrier.phase(corner, "start from rest"):
+        reached, vrect, length = receiver.start_from_rest(source, LOAD, LEVEL, LIMIT)
+    return {"time_us": (length if reached is None else reached) * 1e6, "vrect_v": vrect,
+            "reached": float(reached is not None), "source_amplitude_mv": source * 1e3, "pin_amplitude_mv": pins * 1e3}
 
 
 if __name__ == "__main__":

@@ -9,31 +9,27 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from fathar import carrier
+from fathar import carrier, measure
 
 RELEASE = 1e-6
 STOP = 15e-6
 
 
 def thevenin(corner):
-    """Rectifier as a source at 700 mV, from settled points at 100 and 10 uA of load.
+    """Rectifier as a source at 700 mV, from its settled points at 100 and 10 uA of load.
 
-    One search pass serves here: the disturbance that its steps leave in VREG moves the blocks' current by far
-    less than the fit's own error."""
+    The points are found on the rectifier and limiter alone, against the blocks' settled current from carrier-off
+    runs of the macro, and the fit takes the rectifier's own output current at each."""
     receiver = carrier.Receiver(corner, load_ohms=10e3, log_name="fit")
-    points = []
-    for load, guess in ((10e3, 1.1), (100e3, 1.25)):
-        receiver.blocks_curve(load)
-        receiver.history = receiver.search(0.7, load, guess, 0.7 / 7.3)
-        result = receiver.final()
-        points.append((result["vrect_v"], (result["blocks_ua"] + result["limiter_ua"]) * 1e-6))
-    (heavy_v, heavy_i), (light_v, light_i) = points
-    if heavy_i <= light_i:
-        raise carrier.BenchError("the heavier load drew no more current")
-    resistance = (light_v - heavy_v) / (heavy_i - light_i)
-    if resistance <= 0:
-        raise carrier.BenchError(f"the fit gives a source resistance of {resistance:.4g} Ohm")
-    return light_v + resistance * light_i, resistance
+    points = [carrier.Point(amplitude=0.7, load_ohms=10e3, vrect=1.1), carrier.Point(amplitude=0.7, load_ohms=100e3, vrect=1.25)]
+    for point in points:
+        with carrier.phase(corner, f"carrier-off curve {point.load_ohms:g}"):
+            point.rest = receiver.blocks_curve(point.load_ohms)
+    with carrier.phase(corner, "search"):
+        found = carrier.settle_points(corner, points)
+    errors = {"fit_settle_error_mv": max(settled.settle_error for settled in found) * 1e3,
+              "fit_amplitude_error_pct": max(settled.amplitude_error for settled in found) * 100}
+    return (*measure.thevenin(*((settled.vrect, settled.output) for settled in found)), errors)
 
 
 def deck(corner, resistance):
@@ -105,11 +101,13 @@ def release(corner, resistance):
 
 def run():
     corner = carrier.Corner.from_environment()
-    source, resistance = thevenin(corner)
-    found = release(corner, resistance)
+    with carrier.phase(corner, "fit"):
+        source, resistance, errors = thevenin(corner)
+    with carrier.phase(corner, "release"):
+        found = release(corner, resistance)
     (final, settle), (final_heavy, settle_heavy) = found["100k"], found["10k"]
     return {"settle_us": settle * 1e6, "vreg_v": final, "settle_100u_us": settle_heavy * 1e6,
-            "vreg_100u_v": final_heavy, "thevenin_v": source, "thevenin_ohm": resistance}
+            "vreg_100u_v": final_heavy, "thevenin_v": source, "thevenin_ohm": resistance, **errors}
 
 
 if __name__ == "__main__":

@@ -4,11 +4,13 @@
 
 import dataclasses
 import math
+import multiprocessing
 import os
 import re
 import resource
 import sys
 import time as clock
+from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -22,6 +24,7 @@ FREQUENCY = 915e6
 PERIOD = 1 / FREQUENCY
 STEP = PERIOD / 100
 SWITCH_ON = round(8e-6 / PERIOD) * PERIOD
+RECTIFIER_SWITCH_ON = round(100e-9 / PERIOD) * PERIOD
 # Largest step: the carrier is resolved by the truncation-error control, about 50 points a cycle,
 # and a larger limit lets the carrier-off settling before SWITCH_ON take few points.
 TMAX = 5e-9
@@ -31,6 +34,21 @@ METERED = ("Xreference", "Xregulator", "Xreset", "Xlimiter")
 
 # Meters of the blocks whose current is delivered power, the limiter's being a loss
 SUPPLIED = tuple(f"i(vmeter_{name.lower()})" for name in METERED if name != "Xlimiter")
+
+# Instances of the search bench, the first in netlist order
+RECTIFIER_PART = ("Xtuning", "Xrectifier", "Xlimiter")
+
+# Carrier-off runs: wake-up after PD, dwell of each trim code and curve point, reading window at a dwell's end
+REST_WAKE     = 6e-6
+TRIM_DWELL    = 3e-6
+CURVE_DWELL   = 2e-6
+REST_WINDOW   = 0.5e-6
+
+# Final run of a point: cycles held, cycles free, window of the figures and of the drift
+HELD_CYCLES   = 100
+FREE_CYCLES   = 100
+WINDOW_CYCLES = 50
+
 
 class BenchError(RuntimeError):
     """A carrier run that can't give a trustworthy figure."""
@@ -92,11 +110,12 @@ def phase(corner, name):
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------------
 
-def top_instances(metered=METERED):
-    """The instances of netlist/fathar.spice at bench level, with an ammeter in the supply of each metered block."""
+def top_instances(metered=METERED, kept=None):
+    """The instances of netlist/fathar.spice at bench level, in netlist order, with an ammeter in the supply of
+    each metered block; kept, if given, names the only instances taken."""
     text = (ROOT / "netlist" / "fathar.spice").read_text()
     body = re.search(r"(?ims)^\.subckt\s+fathar\s+(.*?)$(.*?)^\.ends", text)
     if not body:
@@ -107,6 +126,8 @@ def top_instances(metered=METERED):
         if not words or line.startswith("*"):
             continue
         name, nodes, cell = words[0], words[1:-1], words[-1]
+        if kept is not None and name not in kept:
+            continue
         nodes = ["0" if node == "VSS" else node for node in nodes]
         if name in metered:
             if "VRECT" not in nodes:
@@ -114,6 +135,8 @@ def top_instances(metered=METERED):
             nodes = [f"VRECT_{name}" if node == "VRECT" else node for node in nodes]
             meters.append(f"Vmeter_{name} VRECT VRECT_{name} 0")
         lines.append(" ".join([name, *nodes, cell]))
+    if kept is not None and len(lines) != len(kept):
+        raise BenchError("netlist/fathar.spice lacks one of " + ", ".join(kept))
     return "\n".join(lines + meters)
 
 
@@ -124,18 +147,13 @@ def trim_inputs(code=8):
                      f"Rtrim{bit} trimsource{bit} TRIM{bit} 1k" for bit in (3, 2, 1, 0)) + "\n"
 
 
-def deck(corner, load_ohms):
-    """Macro, antenna fixture, VRECT hold, load and pin drivers."""
-    return f"""* fathar carrier bench
-.include "{corner.header}"
-.include "{corner.netlist}"
-.options method=gear reltol=1e-4
-
-* source amplitude control, volts of source peak
+def fixture(switch_on):
+    """Carrier source and antenna up to the pins."""
+    return f"""* source amplitude control, volts of source peak
 * The carrier is gated on at a zero crossing by a PWL edge, whose breakpoint
 * resets the time step that the slow settling before it has let grow.
 Vamplitude amplitude 0 0
-Vcarrier carrier 0 pwl(0 0 {SWITCH_ON!r} 0 {SWITCH_ON + 1e-11!r} 1)
+Vcarrier carrier 0 pwl(0 0 {switch_on!r} 0 {switch_on + 1e-11!r} 1)
 Bsourcep sourcep middle V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
 Bsourcen middle sourcen V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
 Rmiddle middle 0 100meg
@@ -149,10 +167,20 @@ Rsourcen sourcen antennan 0.86
 Lantennan antennan lossn 3n
 Rlossn lossn pinn 0.86
 Vpinn pinn RFN 0
+"""
 
+
+def deck(corner, load_ohms):
+    """Macro, antenna fixture, VRECT hold, load and pin drivers."""
+    return f"""* fathar carrier bench
+.include "{corner.header}"
+.include "{corner.netlist}"
+.options method=gear reltol=1e-4
+
+{fixture(SWITCH_ON)}
 {top_instances()}
 
-* VRECT held during the search, opened for the final run
+* VRECT held through the bench resistor, opened for free runs
 Vhold hold 0 1.1
 Rhold hold VRECT 20
 
@@ -161,24 +189,67 @@ Rload VREG 0 {load_ohms}
 CPG PG 0 50f
 
 * static inputs through 1 kOhm, high at VRECT
+* PD is released at 100 ns while pdhigh is 1, and stays low while it is 0.
 Vpdlevel pdlevel 0 pwl(0 1 100n 1 101n 0)
-Bpd pdsource 0 V=v(pdlevel)*v(VRECT)
+Vpdhigh pdhigh 0 1
+Bpd pdsource 0 V=v(pdlevel)*v(pdhigh)*v(VRECT)
 Rpd pdsource PD 1k
 {trim_inputs()}"""
 
 
+def rectifier_deck(corner):
+    """Pins, rectifier and limiter alone, with VRECT held."""
+    return f"""* fathar rectifier search bench
+.include "{corner.header}"
+.include "{corner.netlist}"
+.options method=gear reltol=1e-4
+
+{fixture(RECTIFIER_SWITCH_ON)}
+{top_instances(metered=("Xlimiter",), kept=RECTIFIER_PART)}
+
+* VRECT held through the bench resistor
+Vhold hold 0 1.1
+Rhold hold VRECT 20
+"""
+
+
 # ----------------------------------------------------------------------------
-# Session
+# Points
 # ----------------------------------------------------------------------------
 
-class Receiver:
-    """The whole macro in one ngspice session, so that a trim code and its carrier runs share one mismatch draw."""
+@dataclasses.dataclass
+class Point:
+    """A carrier amplitude at the pins and a load at VREG, with the blocks' settled current against VRECT."""
+    amplitude: float
+    load_ohms: float
+    vrect: float
+    rest: tuple = None
+    source: float = None
 
-    def __init__(self, corner, load_ohms, log_name="carrier"):
+
+@dataclasses.dataclass
+class Settled:
+    """A point found on the rectifier alone."""
+    vrect: float
+    source: float
+    settle_error: float
+    amplitude_error: float
+    slope: float
+    output: float
+    trials: int
+
+
+# ----------------------------------------------------------------------------
+# Sessions
+# ----------------------------------------------------------------------------
+
+class Bench:
+    """One ngspice session on one deck."""
+
+    def __init__(self, corner, text, log_name):
         self.corner = corner
         self.session = Session(corner.folder / f"{log_name}.log")
-        self.session.load(deck(corner, load_ohms))
-        self.code = 8
+        self.session.load(text)
 
     def command(self, text):
         return self.session.command(text)
@@ -186,98 +257,8 @@ class Receiver:
     def vector(self, name):
         return self.session.vector(name)
 
-    def set_trim(self, code):
-        for bit in range(4):
-            self.command(f"alter vtrimbit{bit} dc={code >> bit & 1}")
-        self.code = code
-
-    # ------------------------------------------------------------------------
-    # Trim
-    # ------------------------------------------------------------------------
-
-    def trim(self, vrect=1.5, target=1.0, load_ohms=20e3):
-        """Every code at 27 C with the carrier off and VRECT held, keeping the code nearest target."""
-        self.command("option temp=27")
-        self.command(f"alter vhold dc={vrect}")
-        self.command(f"alter rload {load_ohms}")
-        self.command("alter vamplitude dc=0")
-        self.command("save time v(vreg)")
-        readings = []
-        for code in range(16):
-            self.set_trim(code)
-            # every earlier plot is destroyed first, so the reading can only come from this run
-            self.command("destroy all")
-            self.command("tran 20n 6u 0 20n")
-            time = self.vector("time")
-            if not self.session.current_plot().startswith("tran") or abs(time[-1] - 6e-6) > 1e-9:
-                raise BenchError(f"the trim run of code {code} gave no fresh reading")
-            readings.append(measure.mean(time, self.vector("v(vreg)"), 5e-6, 6e-6))
-        self.command(f"option temp={self.corner.temp}")
-        return pick_code(readings, target), readings
-
-    # ------------------------------------------------------------------------
-    # Blocks at rest
-    # ------------------------------------------------------------------------
-
-    def blocks_curve(self, load_ohms, voltages=tuple(np.round(np.arange(0.4, 2.3, 0.15), 2))):
-        """Settled supply current of reference, regulator and reset against VRECT, with the carrier off.
-
-        The search compares the rectifier with this curve rather than with the blocks' momentary current, which
-        lags every VRECT step by over a microsecond while the LDO and the reference recover."""
-        self.command("destroy all")
-        self.command(f"alter rload {load_ohms}")
-        self.command("alter vamplitude dc=0")
-        self.command("alter rhold 20")
-        self.set_trim(self.code)
-        self.command("save time " + " ".join(SUPPLIED))
-        currents = []
-        kept = []
-        for voltage in voltages:
-            self.command(f"alter vhold dc={voltage}")
-            try:
-                self.command("destroy all")
-                self.command("tran 20n 6u 0 20n")
-            except SpiceError:
-                # a start-up edge can stall the coarse step; one retry on a finer one
-                try:
-                    self.command("destroy all")
-                    self.command("tran 2n 6u 0 2n")
-                except SpiceError as error:
-                    self.session.note(f"rest run at {voltage} V left out: {error}")
-                    continue
-            time = self.vector("time")
-            if abs(time[-1] - 6e-6) > 1e-9:
-                raise BenchError(f"the rest run at {voltage} V stopped early")
-            total = sum(self.vector(name) for name in SUPPLIED)
-            kept.append(voltage)
-            currents.append(measure.mean(time, total, 5e-6, 6e-6))
-        # the curve is interpolated, so a lone point left out costs little; many would leave it unknown
-        if len(kept) < 0.8 * len(voltages):
-            raise BenchError(f"only {len(kept)} of {len(voltages)} rest runs of the blocks converged")
-        self.rest = (np.array(kept, dtype=float), np.array(currents))
-        return self.rest
-
-    # ------------------------------------------------------------------------
-    # Carrier
-    # ------------------------------------------------------------------------
-
-    def start(self, vrect, source, load_ohms):
-        """Blocks settled with the carrier off, then the carrier switched on at a zero crossing."""
-        self.command("destroy all")
-        self.command(f"alter vhold dc={vrect}")
-        self.command("alter rhold 20")
-        self.command(f"alter rload {load_ohms}")
-        self.command("alter vamplitude dc=0")
-        self.set_trim(self.code)
-        saved = ["time", "v(rfp)", "v(rfn)", "i(vpinp)", "i(vpinn)", "v(vrect)", "v(vreg)", "v(vref)", "v(pg)", "i(vhold)",
-                 *(f"i(vmeter_{name.lower()})" for name in METERED)]
-        self.command("save " + " ".join(saved))
-        self.saved = saved
-        self.command("delete all")
-        self.command(f"alter vamplitude dc={source}")
-        self.now = SWITCH_ON
-        self.command(f"stop when time > {self.now!r}")
-        self.command(f"tran {STEP!r} 1 0 {TMAX!r}")
+    def pins(self, time, start, stop):
+        return measure.amplitude(time, self.vector("v(rfp)") - self.vector("v(rfn)"), start, stop)
 
     def run_cycles(self, cycles):
         self.now += cycles * PERIOD
@@ -289,49 +270,54 @@ class Receiver:
             raise BenchError(f"the transient stopped at {time[-1]:.4g} s before {self.now:.4g} s")
         return time
 
-    def settle(self, amplitude, load_ohms, vrect=1.1, source=None):
-        """Settled point in two passes. The first searches VRECT and the source amplitude. Its VRECT steps of tens
-        of millivolts disturb the reference and the LDO for about 1.5 us, so the second starts again from the
-        carrier being switched on with VRECT held at the first pass's answer, and takes one more trial there.
 
-        A point that is not accepted still gives its figures: settle_error_mv and amplitude_error_pct tell how
-        far it is from acceptance, and rows of their own judge them."""
-        with phase(self.corner, "carrier-off curve"):
-            self.blocks_curve(load_ohms)
-        with phase(self.corner, "search"):
-            first = self.search(amplitude, load_ohms, vrect, source or amplitude / 7.3, trials=12)
-        vrect, _, source, measured = first[-1]
-        with phase(self.corner, "second pass"):
-            self.history = first + self.search(amplitude, load_ohms, vrect, source * amplitude / measured, trials=1, cycles=80)
-        return self.history
+class Rectifier(Bench):
+    """Rectifier and limiter alone, for the searches: several times cheaper a cycle than the macro."""
 
-    def search(self, amplitude, load_ohms, vrect, source, trials=12, cycles=40):
-        """Search on the held VRECT for zero net storage current, with the source scaled to the pin amplitude.
+    def __init__(self, corner):
+        super().__init__(corner, rectifier_deck(corner), "search")
+
+    def start(self, vrect, source):
+        self.command("destroy all")
+        self.command(f"alter vhold dc={vrect}")
+        self.command("alter vamplitude dc=0")
+        self.command("save time v(rfp) v(rfn) v(vrect) i(vhold) i(vmeter_xlimiter)")
+        self.command("delete all")
+        self.command(f"alter vamplitude dc={source}")
+        self.now = RECTIFIER_SWITCH_ON
+        self.command(f"stop when time > {self.now!r}")
+        self.command(f"tran {STEP!r} 1 0 {TMAX!r}")
+
+    def search(self, point, trials=16, cycles=40, warmup=300):
+        """Held VRECT for zero net storage current against the blocks' settled current, with the source scaled to
+        the pin amplitude.
 
         Each trial continues from the last one's full state. The root comes from a straight line through the
         latest trials, so that one noisy reading can't throw the search, and once the trials straddle the root
-        they are made twice as long, so that slow bias nodes average out.
+        they are made twice as long, so that slow bias nodes average out. The search aims at half the accepted
+        errors, so that the macro's final run keeps a margin.
         """
-        self.start(vrect, source, load_ohms)
-        self.run_cycles(300)
+        vrect, source, amplitude = point.vrect, point.source or point.amplitude / 7.3, point.amplitude
+        self.start(vrect, source)
+        self.run_cycles(warmup)
         history = []
         for trial in range(trials):
             time = self.run_cycles(cycles)
             start, stop = measure.window(time, FREQUENCY, cycles // 2)
-            pins = self.vector("v(rfp)") - self.vector("v(rfn)")
-            measured = measure.amplitude(time, pins, start, stop)
-            # rectifier less limiter, against what the blocks draw once settled at this VRECT
-            delivered = self.vector("i(vhold)") + sum(self.vector(name) for name in SUPPLIED)
+            measured = self.pins(time, start, stop)
+            held = measure.mean(time, self.vector("i(vhold)"), start, stop)
+            limiter = measure.mean(time, self.vector("i(vmeter_xlimiter)"), start, stop)
             level = measure.mean(time, self.vector("v(vrect)"), start, stop)
-            surplus = measure.mean(time, delivered, start, stop) - float(np.interp(level, *self.rest))
-            history.append((vrect, surplus, source, measured))
+            surplus = held - float(np.interp(level, *point.rest))
+            # The hold takes the whole output here, so VRECT sits above the held value by its drop; the point and
+            # the slope are taken at the VRECT read, where the macro's hold will carry next to no current.
+            history.append((level, surplus, source, measured))
             self.session.note(f"trial {trial}: VRECT {vrect:.4f} V held, {level:.4f} V read, surplus {surplus * 1e6:.3f} uA, "
                               f"pins {measured * 1e3:.2f} mV, source {source * 1e3:.3f} mV, {cycles} cycles")
             slope = _slope(history[-5:])
-            self.settle_error = abs(surplus / slope)
-            self.amplitude_error = abs(measured / amplitude - 1)
-            if self.amplitude_error <= 0.01 and self.settle_error <= 1e-3:
-                return history
+            settled = Settled(level, source, abs(surplus / slope), abs(measured / amplitude - 1), slope, held + limiter, trial + 1)
+            if settled.amplitude_error <= 0.005 and settled.settle_error <= 0.5e-3:
+                return settled
             if len(history) > 1 and history[-2][1] * surplus < 0:
                 cycles = min(2 * cycles, 80)
             # steps grow while the surplus keeps its sign, for a flat stretch where the slope says little
@@ -343,15 +329,141 @@ class Receiver:
                 self.command(f"alter vhold dc={vrect}")
                 self.command(f"alter vamplitude dc={source}")
         self.session.note(f"no settled point after {trials} trials; the last one is kept")
-        return history
+        return settled
 
-    def final(self, cycles=140, window=50):
-        """Bench resistor opened, the run continued, figures taken over the last window cycles."""
-        self.command("alter rhold 1e12")
-        with phase(self.corner, "final"):
-            self.run_cycles(cycles)
+
+def _search_points(corner, points):
+    rectifier = Rectifier(corner)
+    return [rectifier.search(point) for point in points]
+
+
+def settle_points(corner, points):
+    """Settled points on the rectifier alone, in a process of its own, because the library holds one circuit a
+    process and the macro's session must stay loaded for the final runs."""
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        return pool.submit(_search_points, corner, list(points)).result()
+
+
+class Receiver(Bench):
+    """The whole macro in one ngspice session, so that a trim code and its carrier runs share one mismatch draw."""
+
+    def __init__(self, corner, load_ohms, log_name="carrier"):
+        super().__init__(corner, deck(corner, load_ohms), log_name)
+        self.code = 8
+
+    def set_trim(self, code):
+        for bit in range(4):
+            self.command(f"alter vtrimbit{bit} dc={code >> bit & 1}")
+        self.code = code
+
+    def rest_run(self, first, saved):
+        """A carrier-off run with PD released at 100 ns, paused once the blocks are awake."""
+        self.command("destroy all")
+        self.command("alter vamplitude dc=0")
+        self.command("alter vpdhigh dc=1")
+        self.command("alter rhold 20")
+        self.command("save " + " ".join(saved))
+        self.command("delete all")
+        self.now = first
+        self.command(f"stop when time > {first!r}")
+        self.command(f"tran 20n 1 0 20n")
+
+    def dwell(self, length):
+        """The run continued by length, with its fresh reading window as (time, start, stop)."""
+        self.now += length
+        self.command("delete all")
+        self.command(f"stop when time > {self.now!r}")
+        self.command("resume")
+        time = self.vector("time")
+        if abs(time[-1] - self.now) > 25e-9:
+            raise BenchError(f"the carrier-off run stopped at {time[-1]:.4g} s before {self.now:.4g} s")
+        return time, self.now - REST_WINDOW, time[-1]
+
+    # ------------------------------------------------------------------------
+    # Trim
+    # ------------------------------------------------------------------------
+
+    def trim(self, vrect=1.5, target=1.0, load_ohms=20e3):
+        """Every code at 27 C with the carrier off and VRECT held, keeping the code nearest target.
+
+        The codes follow each other in one run, each read over the last REST_WINDOW of its own dwell, after the
+        blocks have woken once."""
+        self.command("option temp=27")
+        self.command(f"alter vhold dc={vrect}")
+        self.command(f"alter rload {load_ohms}")
+        self.set_trim(0)
+        self.rest_run(REST_WAKE - TRIM_DWELL, ["time", "v(vreg)"])
+        readings = []
+        for code in range(16):
+            self.set_trim(code)
+            time, start, stop = self.dwell(TRIM_DWELL)
+            readings.append(measure.mean(time, self.vector("v(vreg)"), start, stop))
+            self.session.note(f"trim code {code}: VREG {readings[-1]:.5f} V over {start:.4g} to {stop:.4g} s")
+        self.command(f"option temp={self.corner.temp}")
+        return pick_code(readings, target), readings
+
+    # ------------------------------------------------------------------------
+    # Blocks at rest
+    # ------------------------------------------------------------------------
+
+    def blocks_curve(self, load_ohms, voltages=tuple(np.round(np.arange(2.2, 0.35, -0.15), 2))):
+        """Settled supply current of reference, regulator and reset against VRECT, with the carrier off.
+
+        The search compares the rectifier with this curve rather than with the blocks' momentary current, which
+        lags every VRECT step by over a microsecond while the LDO and the reference recover. VRECT steps down
+        from the top in one run, so that the blocks wake once."""
+        self.command(f"alter rload {load_ohms}")
+        self.set_trim(self.code)
+        self.command(f"alter vhold dc={voltages[0]}")
+        self.rest_run(REST_WAKE - CURVE_DWELL, ["time", *SUPPLIED])
+        currents = []
+        for voltage in voltages:
+            self.command(f"alter vhold dc={voltage}")
+            time, start, stop = self.dwell(CURVE_DWELL)
+            total = sum(self.vector(name) for name in SUPPLIED)
+            currents.append(measure.mean(time, total, start, stop))
+            self.session.note(f"rest at {voltage} V: blocks {currents[-1] * 1e6:.3f} uA")
+        order = np.argsort(voltages)
+        return np.array(voltages, dtype=float)[order], np.array(currents)[order]
+
+    # ------------------------------------------------------------------------
+    # Carrier
+    # ------------------------------------------------------------------------
+
+    def start(self, vrect, source, load_ohms):
+        """Blocks settled with the carrier off and VRECT held, then the carrier switched on at a zero crossing."""
+        self.command("destroy all")
+        self.command(f"alter vhold dc={vrect}")
+        self.command("alter rhold 20")
+        self.command(f"alter rload {load_ohms}")
+        self.command("alter vamplitude dc=0")
+        self.command("alter vpdhigh dc=1")
+        self.set_trim(self.code)
+        saved = ["time", "v(rfp)", "v(rfn)", "i(vpinp)", "i(vpinn)", "v(vrect)", "v(vreg)", "v(vref)", "v(pg)", "i(vhold)",
+                 *(f"i(vmeter_{name.lower()})" for name in METERED)]
+        self.command("save " + " ".join(saved))
+        self.saved = saved
+        self.command("delete all")
+        self.command(f"alter vamplitude dc={source}")
+        self.now = SWITCH_ON
+        self.command(f"stop when time > {self.now!r}")
+        self.command(f"tran {STEP!r} 1 0 {TMAX!r}")
+
+    def final(self, point, settled, held=HELD_CYCLES, free=FREE_CYCLES, window=WINDOW_CYCLES):
+        """The macro from its settled storage voltage: held cycles with the bench resistor, then free cycles with it
+        opened, figures over the last window and drift against the window before.
+
+        The net current into the hold over the second half of the held cycles, over the search's slope, gives the
+        projected VRECT error of the point in the whole macro."""
+        with phase(self.corner, "final carrier off"):
+            self.start(settled.vrect, settled.source, point.load_ohms)
+        with phase(self.corner, "final carrier"):
+            time = self.run_cycles(held)
+            start, stop = measure.window(time, FREQUENCY, held // 2)
+            surplus = measure.mean(time, self.vector("i(vhold)"), start, stop)
+            self.command("alter rhold 1e12")
+            self.run_cycles(free)
         vectors = self.session.plot(self.corner.folder / "final.raw", self.saved[1:])
-        self.names = sorted(vectors)
         time = vectors["time"]
         start, stop = measure.window(time, FREQUENCY, window)
         vectors = {name.lower(): data for name, data in vectors.items()}
@@ -360,6 +472,8 @@ class Receiver:
         current = (value("i(vpinp)") - value("i(vpinn)")) / 2
         blocks = sum(value(name) for name in SUPPLIED)
         vrect = value("v(vrect)")
+        measured = measure.amplitude(time, pins, start, stop)
+        drift = measure.drift(time, vrect, FREQUENCY, window)
         figures = {
             "vreg_v": measure.mean(time, value("v(vreg)"), start, stop),
             "vreg_min_v": measure.extreme(time, value("v(vreg)"), start, stop, min),
@@ -368,7 +482,7 @@ class Receiver:
             "power_good_v": measure.mean(time, value("v(pg)"), start, stop),
             "vref_v": measure.mean(time, value("v(vref)"), start, stop),
             "vrect_v": measure.mean(time, vrect, start, stop),
-            "pin_amplitude_mv": measure.amplitude(time, pins, start, stop) * 1e3,
+            "pin_amplitude_mv": measured * 1e3,
             "limiter_ua": measure.mean(time, value("i(vmeter_xlimiter)"), start, stop) * 1e6,
             "blocks_ua": measure.mean(time, blocks, start, stop) * 1e6,
         }
@@ -381,10 +495,51 @@ class Receiver:
         resistance, capacitance = measure.admittance(time, pins, current, FREQUENCY, start, stop)
         figures["input_resistance_ohm"] = resistance
         figures["input_capacitance_pf"] = capacitance * 1e12
-        figures["source_amplitude_mv"] = self.history[-1][2] * 1e3
-        figures["settle_error_mv"] = self.settle_error * 1e3
-        figures["amplitude_error_pct"] = self.amplitude_error * 100
+        figures["source_amplitude_mv"] = settled.source * 1e3
+        figures["settle_error_mv"] = abs(surplus / settled.slope) * 1e3
+        figures["amplitude_error_pct"] = abs(measured / point.amplitude - 1) * 100
+        figures["drift_mv"] = abs(drift) * 1e3
+        self.session.note(f"final: held surplus {surplus * 1e6:.3f} uA, drift {drift * 1e3:+.4f} mV, search errors "
+                          f"{settled.settle_error * 1e3:.3f} mV and {settled.amplitude_error * 100:.3f}% after {settled.trials} trials")
         return figures
+
+    # ------------------------------------------------------------------------
+    # Start from rest
+    # ------------------------------------------------------------------------
+
+    def source_for(self, amplitude, vrect, load_ohms, rounds=4, cycles=20):
+        """Source amplitude that gives amplitude at the pins with VRECT held at vrect."""
+        source = amplitude / 7.3
+        self.start(vrect, source, load_ohms)
+        for _ in range(rounds):
+            time = self.run_cycles(cycles)
+            start, stop = measure.window(time, FREQUENCY, cycles // 2)
+            source *= amplitude / self.pins(time, start, stop)
+            self.command(f"alter vamplitude dc={source}")
+        time = self.run_cycles(cycles)
+        start, stop = measure.window(time, FREQUENCY, cycles // 2)
+        return source, self.pins(time, start, stop)
+
+    def start_from_rest(self, source, load_ohms, level, limit):
+        """Every node at 0 V and PD low, the carrier switched on at SWITCH_ON, run until VRECT passes level or for
+        limit after the switch-on. Returns the time to level (None if not reached) and the last VRECT."""
+        self.command("destroy all")
+        self.command("alter rhold 1e12")
+        self.command("alter vhold dc=0")
+        self.command(f"alter rload {load_ohms}")
+        self.command("alter vpdhigh dc=0")
+        self.set_trim(self.code)
+        self.command(f"alter vamplitude dc={source}")
+        self.command("save time v(vrect) v(vreg)")
+        self.command("delete all")
+        self.command(f"stop when v(vrect) > {level!r}")
+        end = SWITCH_ON + limit
+        self.command(f"tran {STEP!r} {end!r} 0 {TMAX!r} uic")
+        time, vrect = self.vector("time"), self.vector("v(vrect)")
+        reached = measure.rise_time(time, vrect, level, SWITCH_ON)
+        if reached is None and time[-1] < end - PERIOD:
+            raise BenchError(f"the start-up run stopped at {time[-1]:.4g} s with VRECT at {vrect[-1]:.4g} V")
+        return reached, float(vrect[-1]), float(time[-1] - SWITCH_ON)
 
 
 def _slope(history, steepest=-3e-3, flattest=-0.2e-3):
@@ -417,4 +572,3 @@ def largest_reversal(readings):
     readings = np.asarray(readings, dtype=float)
     steps = np.diff(readings) * np.sign(readings[-1] - readings[0])
     return float(max(0.0, -steps.min()))
-

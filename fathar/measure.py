@@ -66,6 +66,13 @@ def mean(time, signal, start, stop):
     return np.trapezoid(values, points) / (stop - start)
 
 
+def drift(time, signal, frequency, cycles):
+    """Mean over the last whole cycles less the mean over as many cycles before them."""
+    last = window(time, frequency, cycles)
+    earlier = window(time, frequency, 2 * cycles)
+    return mean(time, signal, *last) - mean(time, signal, earlier[0], last[0])
+
+
 def mean_power(time, voltage, current, start, stop):
     time, (voltage, current) = _checked(time, voltage, current)
     return mean(time, voltage * current, start, stop)
@@ -125,6 +132,18 @@ def crossings(time, signal, level, direction=0):
     return np.array(found)
 
 
+def rise_time(time, signal, level, start):
+    """Time from start until the signal first rises through level, or None if it never does in the run."""
+    time, (signal,) = _checked(time, signal)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the start lies outside the run")
+    if np.interp(start, time, signal) >= level:
+        raise MeasureError(f"the signal is already at {level} at the start")
+    found = crossings(time, signal, level, +1)
+    found = found[found >= start]
+    return float(found[0] - start) if found.size else None
+
+
 def settle_time(time, signal, final, tolerance, start):
     """Time from start until the signal enters final +/- tolerance and stays there."""
     time, (signal,) = _checked(time, signal)
@@ -142,6 +161,27 @@ def settle_time(time, signal, final, tolerance, start):
     edge = final + np.sign(signal[last] - final) * tolerance
     share = (edge - signal[last]) / (signal[last + 1] - signal[last])
     return float(time[last] + share * (time[last + 1] - time[last]) - start)
+
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+
+def thevenin(first, second):
+    """Open-circuit voltage and resistance of a source from two (voltage, current) points, in either order."""
+    try:
+        values = np.array([first, second], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"a Thevenin fit needs two (voltage, current) points: {error}") from None
+    if values.shape != (2, 2) or not np.all(np.isfinite(values)):
+        raise MeasureError("a Thevenin fit needs two finite (voltage, current) points")
+    (light_v, light_i), (heavy_v, heavy_i) = sorted(values.tolist(), key=lambda point: point[1])
+    if heavy_i <= light_i:
+        raise MeasureError("both points draw the same current")
+    resistance = (light_v - heavy_v) / (heavy_i - light_i)
+    if resistance <= 0:
+        raise MeasureError(f"the points give a source resistance of {resistance:.4g} Ohm")
+    return light_v + resistance * light_i, resistance
 
 
 # ----------------------------------------------------------------------------

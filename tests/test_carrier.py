@@ -123,3 +123,15 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BenchError):
         carrier.Corner.from_environment()
+
+
+def test_search_bench_keeps_the_first_blocks_in_netlist_order():
+    lines = carrier.top_instances(metered=("Xlimiter",), kept=carrier.RECTIFIER_PART).split("\n")
+    assert [line.split()[0] for line in lines] == ["Xtuning", "Xrectifier", "Xlimiter", "Vmeter_Xlimiter"]
+    whole = [line.split()[0] for line in carrier.top_instances().split("\n")]
+    assert whole[:3] == ["Xtuning", "Xrectifier", "Xlimiter"]
+
+
+def test_search_bench_refuses_a_missing_block():
+    with pytest.raises(BenchError):
+        carrier.top_instances(kept=("Xtuning", "Xnone"))

@@ -29,6 +29,28 @@ def test_mean_of_offset_sine_is_its_offset():
     assert measure.mean(time, signal, start, stop) == pytest.approx(0.25, abs=1e-4)
 
 
+def test_drift_of_a_ramp_under_ripple():
+    # 2 mV/us under 50 mV of carrier ripple: the later window's mean lies 50 cycles later
+    time = uneven_time(200)
+    signal = 1.1 + 2e3 * time + 0.025 * np.sin(2 * np.pi * FREQUENCY * time)
+    assert measure.drift(time, signal, FREQUENCY, 50) == pytest.approx(2e3 * 50 / FREQUENCY, rel=1e-3)
+    assert measure.drift(time, 2.2 - signal, FREQUENCY, 50) == pytest.approx(-2e3 * 50 / FREQUENCY, rel=1e-3)
+
+
+def test_drift_of_a_step_sees_only_the_last_two_windows():
+    time = uneven_time(200)
+    before = np.where(time < 80 / FREQUENCY, 1.0, 1.2) + np.where(time < 150 / FREQUENCY, 0.0, 0.001)
+    assert measure.drift(time, before, FREQUENCY, 50) == pytest.approx(0.001, rel=1e-3)
+
+
+def test_drift_needs_two_whole_windows():
+    time = uneven_time(90)
+    with pytest.raises(MeasureError):
+        measure.drift(time, np.ones_like(time), FREQUENCY, 50)
+    with pytest.raises(MeasureError):
+        measure.drift(time, np.ones(5), FREQUENCY, 10)
+
+
 def test_window_takes_whole_cycles_at_the_end():
     time = np.linspace(0, 10.4 / FREQUENCY, 2001)
     start, stop = measure.window(time, FREQUENCY, 4)
@@ -99,6 +121,34 @@ def test_crossings_tell_rising_from_falling():
     assert len(measure.crossings(time, signal, 0.5)) == 4
 
 
+def test_rise_time_of_an_exponential_charge():
+    # 1.3 V through a 1 us time constant passes 1.05 V at 1.649 us after its start
+    time = np.linspace(0, 4e-6, 40001)
+    start = 0.5e-6
+    signal = np.where(time < start, 0.0, 1.3 * (1 - np.exp(-(time - start) / 1e-6)))
+    assert measure.rise_time(time, signal, 1.05, start) == pytest.approx(-1e-6 * np.log(1 - 1.05 / 1.3), rel=1e-4)
+    assert measure.rise_time(time, signal, 1.05, start) == pytest.approx(1.649e-6, rel=1e-3)
+
+
+def test_rise_time_is_none_below_the_level_and_ignores_falls():
+    time = np.linspace(0, 4e-6, 4001)
+    assert measure.rise_time(time, 0.127 * time / 4e-6, 1.05, 0.0) is None
+    falling_then_rising = np.abs(time - 2e-6) * 1e6
+    assert measure.rise_time(time, falling_then_rising, 1.0, 1.5e-6) == pytest.approx(1.5e-6, rel=1e-6)
+
+
+def test_rise_time_refuses_a_bad_start_or_a_garbled_signal():
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, np.full_like(time, 1.1), 1.05, 0.0)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, time, 1.05, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, np.where(time > 1e-6, np.nan, 0.0), 1.05, 0.0)
+    with pytest.raises(MeasureError):
+        measure.rise_time(time, time[:-1], 1.05, 0.0)
+
+
 def test_settle_time_of_an_exponential():
     time = np.linspace(0, 20e-6, 20001)
     start, tau = 1e-6, 1e-6
@@ -121,6 +171,22 @@ def test_settle_time_refuses_a_signal_still_moving():
 
 def two_pole_loop(gain, first, second, frequency):
     return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def test_thevenin_of_two_points_in_either_order():
+    # 1.4 V behind 2.5 kOhm: 1.375 V at 10 uA, 1.15 V at 100 uA
+    light, heavy = (1.375, 10e-6), (1.15, 100e-6)
+    for points in ((light, heavy), (heavy, light)):
+        voltage, resistance = measure.thevenin(*points)
+        assert voltage == pytest.approx(1.4, rel=1e-9)
+        assert resistance == pytest.approx(2.5e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [((1.3, 10e-6), (1.3, 10e-6)), ((1.1, 10e-6), (1.2, 100e-6)),
+                                           ((1.3, float("nan")), (1.1, 100e-6)), ((1.3,), (1.1, 100e-6))])
+def test_thevenin_refuses_points_without_a_source(first, second):
+    with pytest.raises(MeasureError):
+        measure.thevenin(first, second)
 
 
 def test_phase_margin_of_two_poles():
