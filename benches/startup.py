@@ -19,9 +19,10 @@ def run():
     corner = carrier.Corner.from_environment()
     receiver = carrier.Receiver(corner, load_ohms=LOAD)
 
-    # source amplitude for 650 mV at the pins at the settled point
+    # Source amplitude for 650 mV at the pins with VRECT held at 1.05 V. Only the rectifier and the tuning
+    # capacitors load the pins, so the held run needs neither the blocks nor the load.
     with carrier.phase(corner, "source"):
-        source, pins = receiver.source_for(AMPLITUDE, LEVEL, LOAD)
+        (source, pins), = carrier.on_rectifier(corner, "source_for", [(AMPLITUDE, LEVEL)])
 
     # A start that never reaches LEVEL reports the run's length, which fails the row.
     with carrier.phase(corner, "start from rest"):

@@ -332,16 +332,35 @@ class Rectifier(Bench):
         return settled
 
 
-def _search_points(corner, points):
+    def source_for(self, amplitude, vrect, rounds=4, cycles=20):
+        """Source amplitude that gives amplitude at the pins with VRECT held at vrect, and the pins' last reading."""
+        source = amplitude / 7.3
+        self.start(vrect, source)
+        for _ in range(rounds):
+            time = self.run_cycles(cycles)
+            start, stop = measure.window(time, FREQUENCY, cycles // 2)
+            source *= amplitude / self.pins(time, start, stop)
+            self.command(f"alter vamplitude dc={source}")
+        time = self.run_cycles(cycles)
+        start, stop = measure.window(time, FREQUENCY, cycles // 2)
+        return source, self.pins(time, start, stop)
+
+
+def _on_rectifier(corner, method, arguments):
     rectifier = Rectifier(corner)
-    return [rectifier.search(point) for point in points]
+    return [getattr(rectifier, method)(*argument) for argument in arguments]
+
+
+def on_rectifier(corner, method, arguments):
+    """Calls of a Rectifier method in a process of its own, because the library holds one circuit a process and
+    the macro's session must stay loaded for the final runs."""
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        return pool.submit(_on_rectifier, corner, method, list(arguments)).result()
 
 
 def settle_points(corner, points):
-    """Settled points on the rectifier alone, in a process of its own, because the library holds one circuit a
-    process and the macro's session must stay loaded for the final runs."""
-    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        return pool.submit(_search_points, corner, list(points)).result()
+    """Settled points on the rectifier alone."""
+    return on_rectifier(corner, "search", [(point,) for point in points])
 
 
 class Receiver(Bench):
@@ -507,22 +526,10 @@ class Receiver(Bench):
     # Start from rest
     # ------------------------------------------------------------------------
 
-    def source_for(self, amplitude, vrect, load_ohms, rounds=4, cycles=20):
-        """Source amplitude that gives amplitude at the pins with VRECT held at vrect."""
-        source = amplitude / 7.3
-        self.start(vrect, source, load_ohms)
-        for _ in range(rounds):
-            time = self.run_cycles(cycles)
-            start, stop = measure.window(time, FREQUENCY, cycles // 2)
-            source *= amplitude / self.pins(time, start, stop)
-            self.command(f"alter vamplitude dc={source}")
-        time = self.run_cycles(cycles)
-        start, stop = measure.window(time, FREQUENCY, cycles // 2)
-        return source, self.pins(time, start, stop)
-
-    def start_from_rest(self, source, load_ohms, level, limit):
+    def start_from_rest(self, source, load_ohms, level, limit, chunk=0.25e-6):
         """Every node at 0 V and PD low, the carrier switched on at SWITCH_ON, run until VRECT passes level or for
-        limit after the switch-on. Returns the time to level (None if not reached) and the last VRECT."""
+        limit after the switch-on. Returns the time to level (None if not reached), the last VRECT and the run's
+        length after the switch-on."""
         self.command("destroy all")
         self.command("alter rhold 1e12")
         self.command("alter vhold dc=0")
@@ -532,13 +539,23 @@ class Receiver(Bench):
         self.command(f"alter vamplitude dc={source}")
         self.command("save time v(vrect) v(vreg)")
         self.command("delete all")
-        self.command(f"stop when v(vrect) > {level!r}")
         end = SWITCH_ON + limit
+        self.now = SWITCH_ON
+        self.command(f"stop when time > {self.now!r}")
         self.command(f"tran {STEP!r} {end!r} 0 {TMAX!r} uic")
-        time, vrect = self.vector("time"), self.vector("v(vrect)")
+        while self.now < end - PERIOD / 2:
+            self.now = min(self.now + chunk, end)
+            self.command("delete all")
+            self.command(f"stop when time > {self.now!r}")
+            self.command(f"stop when v(vrect) > {level!r}")
+            self.command("resume")
+            time, vrect = self.vector("time"), self.vector("v(vrect)")
+            self.session.note(f"start: VRECT {vrect[-1]:.4f} V at {(time[-1] - SWITCH_ON) * 1e6:.3f} us after the switch-on")
+            if vrect[-1] > level:
+                break
+            if time[-1] < self.now - PERIOD and abs(time[-1] - end) > PERIOD:
+                raise BenchError(f"the start-up run stopped at {time[-1]:.4g} s with VRECT at {vrect[-1]:.4g} V")
         reached = measure.rise_time(time, vrect, level, SWITCH_ON)
-        if reached is None and time[-1] < end - PERIOD:
-            raise BenchError(f"the start-up run stopped at {time[-1]:.4g} s with VRECT at {vrect[-1]:.4g} V")
         return reached, float(vrect[-1]), float(time[-1] - SWITCH_ON)
 
 
