@@ -323,7 +323,15 @@ class Rectifier(Bench):
             # steps grow while the surplus keeps its sign, for a flat stretch where the slope says little
             same = next((count for count, entry in enumerate(reversed(history)) if entry[1] * surplus <= 0), len(history))
             step = -surplus / slope * 2 ** max(same - 2, 0)
-            vrect = min(max(vrect + float(np.clip(step, -0.08, 0.08)), 0.3), 2.3)
+            target = level + float(np.clip(step, -0.08, 0.08))
+            # Once the latest trials bracket the root, the next one stays inside the bracket, because a reading
+            # taken soon after a large step can be off by tens of microamperes.
+            below = next((entry[0] for entry in reversed(history) if entry[1] > 0), None)
+            above = next((entry[0] for entry in reversed(history) if entry[1] < 0), None)
+            if below is not None and above is not None and below < above:
+                margin = 0.1 * (above - below)
+                target = min(max(target, below + margin), above - margin)
+            vrect = min(max(vrect + target - level, 0.3), 2.3)
             source *= amplitude / measured
             if trial < trials - 1:
                 self.command(f"alter vhold dc={vrect}")
@@ -416,8 +424,11 @@ class Receiver(Bench):
         for code in range(16):
             self.set_trim(code)
             time, start, stop = self.dwell(TRIM_DWELL)
-            readings.append(measure.mean(time, self.vector("v(vreg)"), start, stop))
-            self.session.note(f"trim code {code}: VREG {readings[-1]:.5f} V over {start:.4g} to {stop:.4g} s")
+            vreg = self.vector("v(vreg)")
+            readings.append(measure.mean(time, vreg, start, stop))
+            earlier = measure.mean(time, vreg, start - REST_WINDOW, start)
+            self.session.note(f"trim code {code}: VREG {readings[-1]:.5f} V over {start:.4g} to {stop:.4g} s, "
+                              f"{(readings[-1] - earlier) * 1e3:+.3f} mV on the window before")
         self.command(f"option temp={self.corner.temp}")
         return pick_code(readings, target), readings
 
