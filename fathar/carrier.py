@@ -324,10 +324,12 @@ class Rectifier(Bench):
             same = next((count for count, entry in enumerate(reversed(history)) if entry[1] * surplus <= 0), len(history))
             step = -surplus / slope * 2 ** max(same - 2, 0)
             target = level + float(np.clip(step, -0.08, 0.08))
-            # Once the latest trials bracket the root, the next one stays inside the bracket, because a reading
-            # taken soon after a large step can be off by tens of microamperes.
-            below = next((entry[0] for entry in reversed(history) if entry[1] > 0), None)
-            above = next((entry[0] for entry in reversed(history) if entry[1] < 0), None)
+            # Once the latest four trials bracket the root, the next one stays inside the bracket, because a
+            # reading taken soon after a large step can be off by tens of microamperes. Older trials are left out,
+            # since the bias nodes keep settling over hundreds of cycles at one VRECT.
+            recent = history[-4:]
+            below = next((entry[0] for entry in reversed(recent) if entry[1] > 0), None)
+            above = next((entry[0] for entry in reversed(recent) if entry[1] < 0), None)
             if below is not None and above is not None and below < above:
                 margin = 0.1 * (above - below)
                 target = min(max(target, below + margin), above - margin)

@@ -113,11 +113,13 @@ release run printed but the bench had refused on a gmin-stepping warning. Every 
 
 ## 3. Use
 
-Two commands cover normal work:
+The commands below cover normal work:
 
 | Command | What it does |
 |---|---|
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
+| `make regulation`, `make wakeup`, `make startup` | the other carrier benches at the typical corner |
+| `make startup-corners` | the start from rest at tt and fast_hot, recorded in `signoff/startup_corners.md` |
 | `make check` | pytest, then `signoff run` on every configuration in `signoff/`, then the open items |
 
 Both need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
@@ -129,12 +131,37 @@ prints.
 ## 4. Verification
 
 Every row of the specification has a bench in `benches/`, either a plain ngspice
-deck or a Python command bench that runs the whole macro on the carrier through
-one ngspice session with the help of `fathar/`. The carrier benches drive the pins through the antenna
-fixture, trim the reference at 27 C in the same session, search the settled VRECT
-with the storage node held through a bench resistor, and measure the last 50 of
-140 cycles after the resistor is opened. The measurements in `fathar/measure.py`
-have pytest cases on synthetic waveforms in `tests/`.
+deck or a Python command bench (`receiver`, `regulation`, `wakeup`, `startup`) that
+imports `fathar/` for its carrier runs and measurements. A carrier bench holds the
+whole macro in one ngspice session, so that the trim at 27 C and the carrier runs
+share one mismatch draw. Its steps are listed below in the order they run.
+
+1. Trim. The carrier is off and VRECT is held at 1.5 V. The blocks wake once, then
+   the 16 codes follow in one run, each read over the last 0.5 us of its own 3 us
+   dwell. The readings must be monotonic in the code, and the code nearest 1.0 V is
+   kept.
+2. Carrier-off curve. VRECT steps down from 2.2 V to 0.4 V in one run, and the
+   settled supply current of reference, regulator and reset is read at each step.
+3. Search. The tuning capacitors, the rectifier and the limiter alone, with VRECT
+   held through 20 Ohm, are run in a process of their own. VRECT and the source
+   amplitude are searched until the held current equals the curve and the pins
+   carry the stated amplitude. This costs about a sixth of the macro a cycle.
+4. Final run. The macro starts with the carrier off and VRECT held at the point
+   found, so that the blocks settle. The carrier is switched on at a zero crossing
+   and the run lasts 200 cycles: 100 held, then 100 with the bench resistor opened.
+
+The figures come from the last 50 cycles. The net current into the hold over
+cycles 50 to 100, divided by the search's slope, gives `settle_error_mv`, and the
+change of mean VRECT from the 50 cycles before gives `drift_mv`. A point that is
+not accepted still prints every figure, and its rows fail. Each bench writes the
+wall and CPU time of every step to `phases.log` in its run folder.
+
+The `startup` bench starts the macro from rest (every node at 0 V, PD low) on a
+650 mV carrier with 10 kOhm at VREG, and stops when VRECT reaches 1.05 V or 4 us
+after the carrier start. The source amplitude comes from a short held run of the
+rectifier at VRECT = 1.05 V. CI judges it at slow_cold, and `make startup-corners`
+records tt and fast_hot in `signoff/startup_corners.md`. The measurements in
+`fathar/measure.py` have pytest cases on synthetic waveforms in `tests/`.
 
 The design failures met so far are kept in `doc/failures.rst`, and the review
 findings with the run that covers each in `doc/design_review.rst`.
