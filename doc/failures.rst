@@ -118,6 +118,54 @@ waveforms are now read back through a raw file. The drain currents of the
 compact model still came back as zeros, so the reverse charge of each device
 type is not yet reported.
 
+2.8 Rectifier search read VRECT above the hold
+----------------------------------------------
+
+The settle search moved to the rectifier and limiter alone, where the hold carries
+the whole output. With 100 uA through the 20 Ohm bench resistor, VRECT sat 2 mV
+above the held value, and the point was first taken at the held value. In the
+macro the blocks take that current, so the final run started 2 mV below the point
+found. The point and the slope are now taken at the VRECT read.
+
+2.9 Search thrown by readings after large steps
+-----------------------------------------------
+
+On the rectifier alone, a reading taken within 80 cycles of a VRECT step of tens of
+millivolts was off by up to 15 uA, because the rectifier's bias nodes settle over
+hundreds of cycles. At 650 mV and 100 uA (tt) the search followed such readings
+down to 0.70 V. The next trial is now held inside the bracket of the latest four
+trials, once they straddle the root. A bracket kept from older trials held the
+search at one VRECT for nine trials at slow_cold while the same reading drifted
+from -12.8 to -1.8 uA, so older trials are left out.
+
+2.10 Rectifier biases do not settle within a 200-cycle run
+----------------------------------------------------------
+
+The final run starts the macro at the settled VRECT with the rectifier's bias
+nodes at their carrier-off state. With the present rectifier, the net current
+into the hold over cycles 50 to 100 was -59 uA at 700 mV and 100 uA (tt) and
+-406 uA at 900 mV and 10 uA (tt), against less than 1 uA in the search after 300
+cycles of warm-up. VRECT then drifted by 2.9 mV and 13.6 mV between the last two
+50-cycle windows. The fix belongs to the rectifier: an auxiliary bias pump and
+replica biases decoupled to their rails, which settle within about 100 cycles.
+
+2.11 No start from rest
+-----------------------
+
+From rest at slow_cold on a 650 mV carrier with 10 kOhm at VREG, VRECT reached only
+0.162 V after 4 us, because the present rectifier has no gate drive until VRECT
+and its biases have charged. The auxiliary bias pump is meant to fix it.
+
+2.12 Trim readings taken during the wake-up
+-------------------------------------------
+
+Each trim code was read over 5 to 6 us of its own carrier-off run, with PD released
+at 0.1 us. VREG still moved by 1.2 mV in the last 0.5 us of that window (tt), so
+every reading lay about 1 mV low, and the trim error of code 8 read 1.32 mV
+instead of 0.15 mV. The codes now follow each other in one run after the blocks
+have woken, with 3 us for each. Readings after 3 us and after 8 us agree within
+0.01 mV.
+
 3. Regulator
 ============
 

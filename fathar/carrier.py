@@ -416,12 +416,13 @@ class Receiver(Bench):
         """Every code at 27 C with the carrier off and VRECT held, keeping the code nearest target.
 
         The codes follow each other in one run, each read over the last REST_WINDOW of its own dwell, after the
-        blocks have woken once."""
+        blocks have woken once. VREG still moves by about 1 mV in the 0.5 us before REST_WAKE, so the first code
+        gets a full dwell after it too."""
         self.command("option temp=27")
         self.command(f"alter vhold dc={vrect}")
         self.command(f"alter rload {load_ohms}")
         self.set_trim(0)
-        self.rest_run(REST_WAKE - TRIM_DWELL, ["time", "v(vreg)"])
+        self.rest_run(REST_WAKE, ["time", "v(vreg)"])
         readings = []
         for code in range(16):
             self.set_trim(code)
@@ -447,7 +448,7 @@ class Receiver(Bench):
         self.command(f"alter rload {load_ohms}")
         self.set_trim(self.code)
         self.command(f"alter vhold dc={voltages[0]}")
-        self.rest_run(REST_WAKE - CURVE_DWELL, ["time", *SUPPLIED])
+        self.rest_run(REST_WAKE, ["time", *SUPPLIED])
         currents = []
         for voltage in voltages:
             self.command(f"alter vhold dc={voltage}")
