@@ -164,7 +164,7 @@ at 0.1 us. VREG still moved by 1.2 mV in the last 0.5 us of that window (tt), so
 every reading lay about 1 mV low, and the trim error of code 8 read 1.32 mV
 instead of 0.15 mV. The codes now follow each other in one run after the blocks
 have woken, with 3 us for each. Readings after 3 us and after 8 us agree within
-0.01 mV.
+0.1 mV.
 
 3. Regulator
 ============
