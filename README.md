@@ -66,16 +66,16 @@ block decks fed from the corner's supply through 2 kOhm onto the rectifier cell.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 0.998 V | tt | met |
-| VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 0.990 V | slow_cold | met |
-| PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 0.991 V | slow_cold | met |
-| Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.0% | fast_hot | met |
-| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.769 V | slow_cold | missed |
-| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.016 V | fast_hot | met |
-| Ripple on VREG (`regulation`) | at most 10 mV | 6.9 mV | slow_cold | met |
+| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 0.993 V | tt | met |
+| VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 0.891 V | slow_cold | missed |
+| PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 0.000 V | slow_cold | missed |
+| Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.5% | fast_hot | met |
+| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.001 V | slow_cold | missed |
+| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.007 V | fast_hot | met |
+| Ripple on VREG (`regulation`) | at most 10 mV | 14.8 mV | slow_cold | missed |
 | Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.839 V | tt sample 3 | missed |
 | Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.006 V | tt sample 6 | met |
-| Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.69 us | slow_cold | missed at slow_cold |
+| Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.56 us | slow_cold | missed at slow_cold |
 | PG after carrier start (model) | at most 10 us | | | not built |
 | Model against transistors (model) | at most 3% | | | not built |
 | Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.5 nA | fast_hot | met |
@@ -89,27 +89,32 @@ The design's own rows are listed next.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.811 V | slow_cold | missed |
+| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.588 V | slow_cold | missed |
 | PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 165 ns | slow_cold | missed |
-| Least charging current on the start-up ladder (`startup`) | at least 1 uA | 4.9 uA | slow_cold | met |
+| Start from rest to VRECT = 1.05 V at 650 mV (`startup`) | at most 3 us | not reached in 4 us | slow_cold | missed |
 | Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.12 V | fast_hot | met |
 | Limiter leakage at 1.35 V (`limiter`) | at most 1 uA | 0.15 uA | fast_hot | met |
 | Least VREG on 10-100-10 uA steps (`load_step`) | at least 0.87 V | 0.882 V | fast_hot | met |
 | LDO DC loop gain (`regulator_loop`) | at least 60 dB | 73.9 dB | slow_cold | met |
-| Settled-point error, receiver | at most 1 mV | 7.9 mV | fast_hot | missed |
-| Settled-point amplitude, receiver | at most 1% | 1.46% | slow_cold | missed |
+| Settled-point error, receiver | at most 1 mV | 357 mV | slow_cold | missed |
+| Settled-point amplitude, receiver | at most 1% | 1.59% | tt | missed |
+| VRECT drift over the last 100 cycles, receiver | at most 0.25 mV | 6.6 mV | slow_cold | missed |
+| Settled-point error, regulation | at most 1 mV | 368 mV | tt | missed |
+| Settled-point amplitude, regulation | at most 1% | 3.7% | slow_cold | missed |
+| VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 24.9 mV | slow_cold | missed |
 
-At 700 mV and 100 uA the receiver bench gives VRECT of 1.085 V (tt), 1.049 V
-(slow_cold) and 1.085 V (fast_hot), an efficiency of 44.2%, 48.4% and 39.0%, and
-an input of 972 Ohm in parallel with 5.05 pF at tt, for which the source needs
-95.9 mV. Three parts were run again after that run, with
-`signoff sim` on the same netlists: the limiter deck after its feed was raised from
-1 mA to 1.2 mA, so that the limiter itself carries 1 mA beside the rectifier's
-leakage; the regulation bench at slow_cold after one carrier-off rest run of the
-blocks that fails its operating point was left out of the interpolated curve
-instead of stopping the bench; and the wake-up figure at slow_cold, which the
-release run printed but the bench had refused on a gmin-stepping warning. Every open item, with its reason, is listed in
-`signoff/pending`.
+The carrier rows (`receiver`, `regulation`, `wakeup`, `startup`) were run again with
+`signoff sim` at each corner on the same netlists, after the carrier benches moved
+to 200-cycle final runs. The mismatch samples of `regulation` were not run again,
+so their figures are still those of the earlier 1000-cycle flow. The present
+rectifier settles its bias nodes over hundreds of cycles after the carrier starts,
+so no point settles within the 200 cycles, and it does not start from rest. At
+700 mV and 100 uA the receiver bench gives VRECT of 1.088 V (tt), 0.907 V
+(slow_cold) and 1.073 V (fast_hot), an efficiency of 44.7%, 40.3% and 39.5%, and an
+input of 1030 Ohm in parallel with 5.06 pF at tt, for which the source needs
+96.4 mV. The limiter deck was also run again after its feed was raised from 1 mA
+to 1.2 mA, so that the limiter itself carries 1 mA beside the rectifier's leakage.
+Every open item, with its reason, is listed in `signoff/pending`.
 
 ## 3. Use
 
