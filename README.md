@@ -127,7 +127,7 @@ The commands below cover normal work:
 | `make startup-corners` | the start from rest at tt and fast_hot, recorded in `signoff/startup_corners.md` |
 | `make check` | pytest, then `signoff run` on every configuration in `signoff/`, then the open items |
 
-Both need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
+All of them need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in `signoff/pending`, which `make check`
