@@ -1,5 +1,5 @@
 # ============================================================================
-# carrier.py    Carrier runs of the whole macro in one session
+# carrier.py    Carrier runs of the macro and the rectifier
 # ============================================================================
 
 import dataclasses
@@ -19,11 +19,11 @@ import numpy as np
 from . import measure
 from .spice import Session, SpiceError
 
-ROOT = Path(__file__).resolve().parent.parent
-FREQUENCY = 915e6
-PERIOD = 1 / FREQUENCY
-STEP = PERIOD / 100
-SWITCH_ON = round(8e-6 / PERIOD) * PERIOD
+ROOT                = Path(__file__).resolve().parent.parent
+FREQUENCY           = 915e6
+PERIOD              = 1 / FREQUENCY
+STEP                = PERIOD / 100
+SWITCH_ON           = round(8e-6 / PERIOD) * PERIOD
 RECTIFIER_SWITCH_ON = round(100e-9 / PERIOD) * PERIOD
 # Largest step: the carrier is resolved by the truncation-error control, about 50 points a cycle,
 # and a larger limit lets the carrier-off settling before SWITCH_ON take few points.
@@ -35,7 +35,7 @@ METERED = ("Xreference", "Xregulator", "Xreset", "Xlimiter")
 # Meters of the blocks whose current is delivered power, the limiter's being a loss
 SUPPLIED = tuple(f"i(vmeter_{name.lower()})" for name in METERED if name != "Xlimiter")
 
-# Instances of the search bench, the first in netlist order
+# Search bench instances, read first in both decks as in netlist/fathar.spice
 RECTIFIER_PART = ("Xtuning", "Xrectifier", "Xlimiter")
 
 # Carrier-off runs: wake-up after PD, dwell of each trim code and curve point, reading window at a dwell's end
