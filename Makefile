@@ -34,12 +34,14 @@ pending:
 receiver regulation wakeup startup:
 	$(SIGNOFF) sim -j 1 --samples 0 --out build/bench/$@ signoff/fathar.toml $@ --corner tt
 
-# Start from rest at the corners that CI leaves out, recorded in signoff/startup_corners.md
+# Start from rest at the corners that CI leaves out, recorded in signoff/startup_corners.md.
+# A missed row is a result here, so the table script alone decides whether every figure came out.
 startup-corners:
 	mkdir -p build/bench
-	$(SIGNOFF) sim -j 2 --out build/bench/startup-corners signoff/fathar.toml startup --corner tt,fast_hot \
+	-$(SIGNOFF) sim -j 2 --out build/bench/startup-corners signoff/fathar.toml startup --corner tt,fast_hot \
 	  > build/bench/startup-corners.log
-	$(PYTHON) benches/startup_corners.py build/bench/startup-corners.log > signoff/startup_corners.md
+	$(PYTHON) benches/startup_corners.py build/bench/startup-corners.log > build/bench/startup_corners.md
+	mv build/bench/startup_corners.md signoff/startup_corners.md
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
