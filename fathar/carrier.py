@@ -342,18 +342,24 @@ class Rectifier(Bench):
         return settled
 
 
-    def source_for(self, amplitude, vrect, rounds=4, cycles=20):
-        """Source amplitude that gives amplitude at the pins with VRECT held at vrect, and the pins' last reading."""
+    def source_for(self, amplitude, vrect, tolerance=0.003, rounds=12, cycles=20, warmup=100):
+        """Source amplitude that gives amplitude at the pins with VRECT held at vrect, and the pins' last reading.
+
+        The input resistance moves while the biases settle after the carrier starts, so the source is scaled
+        until a reading lies within tolerance, for at most rounds readings."""
         source = amplitude / 7.3
         self.start(vrect, source)
+        self.run_cycles(warmup)
         for _ in range(rounds):
             time = self.run_cycles(cycles)
             start, stop = measure.window(time, FREQUENCY, cycles // 2)
-            source *= amplitude / self.pins(time, start, stop)
+            measured = self.pins(time, start, stop)
+            self.session.note(f"held at {vrect} V: pins {measured * 1e3:.2f} mV, source {source * 1e3:.3f} mV")
+            if abs(measured / amplitude - 1) <= tolerance:
+                break
+            source *= amplitude / measured
             self.command(f"alter vamplitude dc={source}")
-        time = self.run_cycles(cycles)
-        start, stop = measure.window(time, FREQUENCY, cycles // 2)
-        return source, self.pins(time, start, stop)
+        return source, measured
 
 
 def _on_rectifier(corner, method, arguments):
