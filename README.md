@@ -72,9 +72,9 @@ block decks fed from the corner's supply through 2 kOhm onto the rectifier cell.
 | Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.5% | fast_hot | met |
 | Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.001 V | slow_cold | missed |
 | Highest VREG, same points (`regulation`) | at most 1.03 V | 1.007 V | fast_hot | met |
-| Ripple on VREG (`regulation`) | at most 10 mV | 14.8 mV | slow_cold | missed |
-| Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.839 V | tt sample 3 | missed |
-| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.006 V | tt sample 6 | met |
+| Ripple on VREG (`regulation`) | at most 10 mV | 17.3 mV | tt | missed |
+| Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.672 V | tt sample 2 of 2 run | missed |
+| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 0.986 V | tt sample 1 of 2 run | met |
 | Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.56 us | slow_cold | missed at slow_cold |
 | PG after carrier start (model) | at most 10 us | | | not built |
 | Model against transistors (model) | at most 3% | | | not built |
@@ -105,8 +105,9 @@ The design's own rows are listed next.
 
 The carrier rows (`receiver`, `regulation`, `wakeup`, `startup`) were run again with
 `signoff sim` at each corner on the same netlists, after the carrier benches moved
-to 200-cycle final runs. The mismatch samples of `regulation` were not run again,
-so their figures are still those of the earlier 1000-cycle flow. The present
+to 200-cycle final runs, with two of the six mismatch samples of `regulation`. The
+figures at tt vary from run to run, because the search at 650 mV does not settle
+(the lowest VREG was 0.767 V in one run and 0.468 V in another). The present
 rectifier settles its bias nodes over hundreds of cycles after the carrier starts,
 so no point settles within the 200 cycles, and it does not start from rest. At
 700 mV and 100 uA the receiver bench gives VRECT of 1.088 V (tt), 0.907 V
