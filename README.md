@@ -66,7 +66,7 @@ block decks fed from the corner's supply through 2 kOhm onto the rectifier cell.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 0.993 V | tt | met |
+| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 0.994 V | tt | met |
 | VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 0.891 V | slow_cold | missed |
 | PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 0.000 V | slow_cold | missed |
 | Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.5% | fast_hot | met |
@@ -97,7 +97,7 @@ The design's own rows are listed next.
 | Least VREG on 10-100-10 uA steps (`load_step`) | at least 0.87 V | 0.882 V | fast_hot | met |
 | LDO DC loop gain (`regulator_loop`) | at least 60 dB | 73.9 dB | slow_cold | met |
 | Settled-point error, receiver | at most 1 mV | 357 mV | slow_cold | missed |
-| Settled-point amplitude, receiver | at most 1% | 1.59% | tt | missed |
+| Settled-point amplitude, receiver | at most 1% | 1.28% | fast_hot | missed |
 | VRECT drift over the last 100 cycles, receiver | at most 0.25 mV | 6.6 mV | slow_cold | missed |
 | Settled-point error, regulation | at most 1 mV | 368 mV | tt | missed |
 | Settled-point amplitude, regulation | at most 1% | 3.7% | slow_cold | missed |
@@ -110,10 +110,10 @@ figures at tt vary from run to run, because the search at 650 mV does not settle
 (the lowest VREG was 0.767 V in one run and 0.468 V in another). The present
 rectifier settles its bias nodes over hundreds of cycles after the carrier starts,
 so no point settles within the 200 cycles, and it does not start from rest. At
-700 mV and 100 uA the receiver bench gives VRECT of 1.088 V (tt), 0.907 V
-(slow_cold) and 1.073 V (fast_hot), an efficiency of 44.7%, 40.3% and 39.5%, and an
-input of 1030 Ohm in parallel with 5.06 pF at tt, for which the source needs
-96.4 mV. The limiter deck was also run again after its feed was raised from 1 mA
+700 mV and 100 uA the receiver bench gives VRECT of 1.118 V (tt), 0.907 V
+(slow_cold) and 1.073 V (fast_hot), an efficiency of 45.5%, 40.3% and 39.5%, and an
+input of 982 Ohm in parallel with 5.09 pF at tt, for which the source needs
+96.6 mV. The limiter deck was also run again after its feed was raised from 1 mA
 to 1.2 mA, so that the limiter itself carries 1 mA beside the rectifier's leakage.
 Every open item, with its reason, is listed in `signoff/pending`.
 
