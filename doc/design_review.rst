@@ -64,14 +64,17 @@ The following table lists the first review's findings.
    * - R6
      - At VRECT = 0 no gate has its shift, and the model's fit extrapolates
      - Serious
-     - Start-up ladder on the whole macro, pass gate held until READY
-     - row startup_current. The model is not built yet
+     - Start from rest on the whole macro (every node at 0 V, PD low), pass
+       gate held until READY
+     - row startup_time (``startup``). The model is not built yet
    * - R7
      - Settling acceptance at 10 uA is out of reach with short pre-runs
      - Serious
      - VRECT held through a bench resistor during a least-squares search of
-       40-cycle trials, final run warm-started, projected error at most 1 mV
-     - pytest cases of the slope, every carrier bench
+       40- to 80-cycle trials on the rectifier alone, then 200 cycles of the
+       macro from the point found, projected error at most 1 mV and drift at
+       most 0.25 mV
+     - pytest cases of the slope and the drift, every carrier bench
    * - R8
      - The 1.2 V feed sags to about 1.05 V while C_L charges at 100 uA
      - Serious
@@ -135,9 +138,9 @@ The following table lists the second review's cases and what became of them.
      - At VRECT = 0 the gates have no shift, so C_S charges far too slowly for
        PG within 10 us
      - Serious
-     - Still open. The ladder is measured, and an auxiliary gate-bias pump is
-       not built
-     - row startup_current. The PG time row needs the model
+     - Still open. The start from rest is measured (VRECT 0.162 V after 4 us
+       at slow_cold), and an auxiliary gate-bias pump is not built
+     - row startup_time. The PG time row needs the model
    * - S3
      - A source follower of either polarity cannot drive the pass gate over
        the needed range
