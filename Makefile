@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff pending receiver crossings lock clean
+.PHONY: check test signoff pending receiver regulation wakeup startup startup-corners crossings lock clean
 
 # ----------------------------------------------------------------------------
 # Test
@@ -31,8 +31,17 @@ pending:
 # Design runs
 # ----------------------------------------------------------------------------
 
-receiver:
-	$(SIGNOFF) sim signoff/fathar.toml receiver --corner tt
+receiver regulation wakeup startup:
+	$(SIGNOFF) sim -j 1 --samples 0 --out build/bench/$@ signoff/fathar.toml $@ --corner tt
+
+# Start from rest at the corners that CI leaves out, recorded in signoff/startup_corners.md.
+# A missed row is a result here, so the table script alone decides whether every figure came out.
+startup-corners:
+	mkdir -p build/bench
+	-$(SIGNOFF) sim -j 2 --out build/bench/startup-corners signoff/fathar.toml startup --corner tt,fast_hot \
+	  > build/bench/startup-corners.log
+	$(PYTHON) benches/startup_corners.py build/bench/startup-corners.log > build/bench/startup_corners.md
+	mv build/bench/startup_corners.md signoff/startup_corners.md
 
 # Block decks at the corner crossings, outside CI. The results page keeps the
 # failures, and the target fails with the run.

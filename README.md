@@ -67,16 +67,16 @@ block decks fed from the corner's supply through 2 kOhm onto the rectifier cell.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 0.998 V | tt | met |
-| VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 0.990 V | slow_cold | met |
-| PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 0.991 V | slow_cold | met |
-| Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.0% | fast_hot | met |
-| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.769 V | slow_cold | missed |
-| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.016 V | fast_hot | met |
-| Ripple on VREG (`regulation`) | at most 10 mV | 6.9 mV | slow_cold | met |
-| Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.839 V | tt sample 3 | missed |
-| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.006 V | tt sample 6 | met |
-| Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.69 us | slow_cold | missed at slow_cold |
+| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 0.994 V | tt | met |
+| VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 0.891 V | slow_cold | missed |
+| PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 0.000 V | slow_cold | missed |
+| Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.5% | fast_hot | met |
+| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.001 V | slow_cold | missed |
+| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.007 V | fast_hot | met |
+| Ripple on VREG (`regulation`) | at most 10 mV | 17.3 mV | tt | missed |
+| Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.672 V | tt sample 2 of 2 run | missed |
+| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 0.986 V | tt sample 1 of 2 run | met |
+| Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.56 us | slow_cold | missed at slow_cold |
 | PG after carrier start (model) | at most 10 us | | | not built |
 | Model against transistors (model) | at most 3% | | | not built |
 | Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.5 nA | fast_hot | met |
@@ -90,39 +90,47 @@ The design's own rows are listed next.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.811 V | slow_cold | missed |
+| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.588 V | slow_cold | missed |
 | PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 165 ns | slow_cold | missed |
-| Least charging current on the start-up ladder (`startup`) | at least 1 uA | 4.9 uA | slow_cold | met |
+| Start from rest to VRECT = 1.05 V at 650 mV (`startup`) | at most 3 us | not reached in 4 us | slow_cold | missed |
 | Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.12 V | fast_hot | met |
 | Limiter leakage at 1.35 V (`limiter`) | at most 1 uA | 0.15 uA | fast_hot | met |
 | Least VREG on 10-100-10 uA steps (`load_step`) | at least 0.87 V | 0.882 V | fast_hot | met |
 | LDO DC loop gain (`regulator_loop`) | at least 60 dB | 73.9 dB | slow_cold | met |
-| Settled-point error, receiver | at most 1 mV | 7.9 mV | fast_hot | missed |
-| Settled-point amplitude, receiver | at most 1% | 1.46% | slow_cold | missed |
+| Settled-point error, receiver | at most 1 mV | 357 mV | slow_cold | missed |
+| Settled-point amplitude, receiver | at most 1% | 1.28% | fast_hot | missed |
+| VRECT drift over the last 100 cycles, receiver | at most 0.25 mV | 6.6 mV | slow_cold | missed |
+| Settled-point error, regulation | at most 1 mV | 368 mV | tt | missed |
+| Settled-point amplitude, regulation | at most 1% | 3.7% | slow_cold | missed |
+| VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 24.9 mV | slow_cold | missed |
 
-At 700 mV and 100 uA the receiver bench gives VRECT of 1.085 V (tt), 1.049 V
-(slow_cold) and 1.085 V (fast_hot), an efficiency of 44.2%, 48.4% and 39.0%, and
-an input of 972 Ohm in parallel with 5.05 pF at tt, for which the source needs
-95.9 mV. Three parts were run again after that run, with
-`signoff sim` on the same netlists: the limiter deck after its feed was raised from
-1 mA to 1.2 mA, so that the limiter itself carries 1 mA beside the rectifier's
-leakage; the regulation bench at slow_cold after one carrier-off rest run of the
-blocks that fails its operating point was left out of the interpolated curve
-instead of stopping the bench; and the wake-up figure at slow_cold, which the
-release run printed but the bench had refused on a gmin-stepping warning. Every open item, with its reason, is listed in
-`signoff/pending`.
+The carrier rows (`receiver`, `regulation`, `wakeup`, `startup`) were run again with
+`signoff sim` at each corner on the same netlists, after the carrier benches moved
+to 200-cycle final runs, with two of the six mismatch samples of `regulation`. The
+figures at tt vary from run to run, because the search at 650 mV does not settle
+(the lowest VREG was 0.767 V in one run and 0.468 V in another). The present
+rectifier settles its bias nodes over hundreds of cycles after the carrier starts,
+so no point settles within the 200 cycles, and it does not start from rest. At
+700 mV and 100 uA the receiver bench gives VRECT of 1.118 V (tt), 0.907 V
+(slow_cold) and 1.073 V (fast_hot), an efficiency of 45.5%, 40.3% and 39.5%, and an
+input of 982 Ohm in parallel with 5.09 pF at tt, for which the source needs
+96.6 mV. The limiter deck was also run again after its feed was raised from 1 mA
+to 1.2 mA, so that the limiter itself carries 1 mA beside the rectifier's leakage.
+Every open item, with its reason, is listed in `signoff/pending`.
 
 ## 3. Use
 
-Two commands cover normal work:
+The commands below cover normal work:
 
 | Command | What it does |
 |---|---|
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
+| `make regulation`, `make wakeup`, `make startup` | the other carrier benches at the typical corner |
+| `make startup-corners` | the start from rest at tt and fast_hot, recorded in `signoff/startup_corners.md` |
 | `make check` | pytest, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make crossings` | the shortest deck of each block at the corner crossings of `crossings/crossings.toml`, outside CI, with its results in `doc/crossings.rst` |
 
-Both need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
+All of them need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in `signoff/pending`, which `make check`
@@ -130,13 +138,38 @@ prints.
 
 ## 4. Verification
 
-Every row of the specification has a bench in `benches/` (plain ngspice decks) or
-`fathar/benches/` (command benches that run the whole macro on the carrier through
-one ngspice session). The carrier benches drive the pins through the antenna
-fixture, trim the reference at 27 C in the same session, search the settled VRECT
-with the storage node held through a bench resistor, and measure the last 50 of
-140 cycles after the resistor is opened. The measurements in `fathar/measure.py`
-have pytest cases on synthetic waveforms in `tests/`.
+Every row of the specification has a bench in `benches/`, either a plain ngspice
+deck or a Python command bench (`receiver`, `regulation`, `wakeup`, `startup`) that
+imports `fathar/` for its carrier runs and measurements. A carrier bench holds the
+whole macro in one ngspice session, so that the trim at 27 C and the carrier runs
+share one mismatch draw. Its steps are listed below in the order they run.
+
+1. Trim. The carrier is off and VRECT is held at 1.5 V. The blocks wake once, then
+   the 16 codes follow in one run, each read over the last 0.5 us of its own 3 us
+   dwell. The readings must be monotonic in the code, and the code nearest 1.0 V is
+   kept.
+2. Carrier-off curve. VRECT steps down from 2.2 V to 0.4 V in one run, and the
+   settled supply current of reference, regulator and reset is read at each step.
+3. Search. The tuning capacitors, the rectifier and the limiter alone, with VRECT
+   held through 20 Ohm, are run in a process of their own. VRECT and the source
+   amplitude are searched until the held current equals the curve and the pins
+   carry the stated amplitude. This costs about a sixth of the macro a cycle.
+4. Final run. The macro starts with the carrier off and VRECT held at the point
+   found, so that the blocks settle. The carrier is switched on at a zero crossing
+   and the run lasts 200 cycles: 100 held, then 100 with the bench resistor opened.
+
+The figures come from the last 50 cycles. The net current into the hold over
+cycles 50 to 100, divided by the search's slope, gives `settle_error_mv`, and the
+change of mean VRECT from the 50 cycles before gives `drift_mv`. A point that is
+not accepted still prints every figure, and its rows fail. Each bench writes the
+wall and CPU time of every step to `phases.log` in its run folder.
+
+The `startup` bench starts the macro from rest (every node at 0 V, PD low) on a
+650 mV carrier with 10 kOhm at VREG, and stops when VRECT reaches 1.05 V or 4 us
+after the carrier start. The source amplitude comes from a short held run of the
+rectifier at VRECT = 1.05 V. CI judges it at slow_cold, and `make startup-corners`
+records tt and fast_hot in `signoff/startup_corners.md`. The measurements in
+`fathar/measure.py` have pytest cases on synthetic waveforms in `tests/`.
 
 The block decks feed the reference, LDO and reset from a source through 2 kOhm
 onto the rectifier cell and use the reference cell itself, whose trim is placed
