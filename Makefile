@@ -7,13 +7,18 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff pending receiver lock clean
+# KLayout's Python module and the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: check test layout signoff pending receiver lock clean
 
 # ----------------------------------------------------------------------------
 # Test
 # ----------------------------------------------------------------------------
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +31,15 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# remade on every call, so a patched script in a copy of the tree is redrawn
+layout:
+	$(KLAYOUT_PYTHON) layout/rectifier.py build/gds/fathar_rectifier.gds
+	$(PYTHON) layout/schematic.py netlist/fathar_rectifier.spice build/netlist/fathar_rectifier.spice
 
 # ----------------------------------------------------------------------------
 # Design runs

@@ -91,6 +91,13 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.variants = {}
+        self.flip = False
+
+    def place(self, x1, y1, x2, y2):
+        """Box in top-cell um; with flip set, mirrored about the x axis."""
+        if self.flip:
+            y1, y2 = -y1, -y2
+        return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
     def layer(self, name, purpose=0):
         number = LAYERS[name][0]
@@ -99,22 +106,24 @@ class Canvas:
     # shapes
 
     def box(self, name, x1, y1, x2, y2, purpose=0):
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        shape = self.place(x1, y1, x2, y2)
         self.top.shapes(self.layer(name, purpose)).insert(shape)
         return shape
 
     def path(self, name, points, width):
         """Manhattan wire with square ends that reach half a width past the points."""
-        wire = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+        sign = -1 if self.flip else 1
+        wire = db.DPath([db.DPoint(x, sign * y) for x, y in points], width, width / 2, width / 2)
         self.top.shapes(self.layer(name)).insert(wire)
 
     def polygon(self, name, points):
-        self.top.shapes(self.layer(name)).insert(db.DPolygon([db.DPoint(x, y) for x, y in points]))
+        sign = -1 if self.flip else 1
+        self.top.shapes(self.layer(name)).insert(db.DPolygon([db.DPoint(x, sign * y) for x, y in points]))
 
     # devices
 
     def device(self, pcell, params, x, y, mirror=False, rotation=0):
-        """Place one PCell variant with its origin at (x, y)."""
+        """Place one PCell variant with its origin at (x, y); returns the local transform."""
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.variants:
             cell = self.layout.create_cell(pcell, "SG13_dev", dict(params))
@@ -123,11 +132,12 @@ class Canvas:
             self.variants[key] = cell
         cell = self.variants[key]
         transform = db.DCplxTrans(1.0, rotation, mirror, x, y)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        placed = db.DCplxTrans(1.0, 0, True, 0, 0) * transform if self.flip else transform
+        self.top.insert(db.DCellInstArray(cell.cell_index(), placed))
         return cell, transform
 
     def shapes_of(self, cell, transform, name, purpose=0):
-        """Boxes of one layer of a placed device, in top-cell um."""
+        """Boxes of one layer of a placed device, in local um."""
         layer = self.layout.find_layer(LAYERS[name][0], purpose if purpose else LAYERS[name][1])
         if layer is None:
             return []
@@ -155,8 +165,9 @@ class Canvas:
                 x = left + column * (size + space)
                 y = bottom + row * (size + space)
                 self.box(cut, x, y, x + size, y + size)
-        self.box(lower, left - below, bottom - below, left + span_x + below, bottom + span_y + below)
-        self.box(upper, left - above, bottom - above, left + span_x + above, bottom + span_y + above)
+        for metal, margin in ((lower, below), (upper, above)):
+            grow = max(margin, (MIN_WIDTH[metal] - min(span_x, span_y)) / 2)
+            self.box(metal, left - grow, bottom - grow, left + span_x + grow, bottom + span_y + grow)
 
     def stack(self, lower, upper, x1, y1, x2, y2):
         """Cut arrays from metal lower up to metal upper over one box."""
@@ -171,7 +182,8 @@ class Canvas:
         """Port pin and label on a metal, at the centre of the box."""
         self.box(name, x1, y1, x2, y2)
         self.box(name, x1, y1, x2, y2, PIN_PURPOSE)
-        centre = db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))
+        middle = self.place(x1, y1, x2, y2).center()
+        centre = db.DTrans(db.DVector(middle.x, middle.y))
         for purpose in (PIN_PURPOSE, TEXT_PURPOSE):
             self.top.shapes(self.layer(name, purpose)).insert(db.DText(text, centre))
 

@@ -1,0 +1,335 @@
+# ============================================================================
+# rectifier.py    Layout of the fathar_rectifier core
+# ============================================================================
+#
+# The RFP side is drawn above the x axis and mirrored below it with the nets
+# swapped. Every device terminal drops on Metal4 to a Metal3 trunk of its net
+# in the channel above its row, and the trunks of one net are tied by a
+# Metal4 joiner in the joiner field. Usage: rectifier.py [OUTPUT.gds]
+
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import kit  # noqa: E402
+
+CELL = "fathar_rectifier"
+
+# ----------------------------------------------------------------------------
+# Nets
+# ----------------------------------------------------------------------------
+
+# RFP-side name and its RFN-side mirror; other nets are shared
+MIRROR = {
+    "RFP":  "RFN",  "X":    "Y",
+    "GN1P": "GN1N", "GP1P": "GP1N",
+    "GN2X": "GN2Y", "GP2X": "GP2Y",
+}
+MIRROR.update({value: key for key, value in list(MIRROR.items())})
+
+PORTS = ["RFP", "RFN", "VRECT", "VSS"]
+
+# nets that carry the carrier current get wider trunks and drops
+WIDE = {"RFP", "RFN", "X", "Y", "VD1", "VRECT", "VSS"}
+
+# ----------------------------------------------------------------------------
+# Devices of the RFP side
+# ----------------------------------------------------------------------------
+# name (RFP side, RFN side or None), part, size, lower left (um), channel, nets
+#   nmos, pmos   size (w, l, ng)   nets d g s (b for pmos, its n-well tie)
+#   rhigh        size (w, l)       nets a (lower end) b (upper end)
+#   cmim         size (w, l)       nets top bottom
+#   ptap         size (w, l)       nets t
+
+DEVICES = [
+    # stage 1 and 2 NMOS, bias replica
+    (("MN1P", "MN1N"), "nmos", (200, 0.45, 20),   0.0,  6.0, "N", dict(d="RFP", g="GN1P", s="VSS")),
+    (("MN2X", "MN2Y"), "nmos", (400, 0.45, 40),  22.0,  6.0, "N", dict(d="X", g="GN2X", s="VD1")),
+    (("MB1", None),    "nmos", (200, 0.45, 20),  62.0,  6.0, "N", dict(d="BN1", g="BN1", s="VSS")),
+    (("TN1P", "TN1N"), "ptap", (0.78, 10),       -3.0,  6.0, "N", dict(t="VSS")),
+    (("TN2X", "TN2Y"), "ptap", (0.78, 10),       19.0,  6.0, "N", dict(t="VSS")),
+    (("TB1", None),    "ptap", (0.78, 10),       59.0,  6.0, "N", dict(t="VSS")),
+
+    # stage 1 and 2 PMOS, bias replica
+    (("MP1P", "MP1N"), "pmos", (300, 0.40, 30),   0.0, 44.0, "P", dict(d="RFP", g="GP1P", s="VD1", b="VD1")),
+    (("MP2X", "MP2Y"), "pmos", (300, 0.40, 30),  30.0, 44.0, "P", dict(d="X", g="GP2X", s="VRECT", b="VRECT")),
+    (("MB2", None),    "pmos", (300, 0.40, 30),  60.0, 44.0, "P", dict(d="BP2", g="BP2", s="VRECT", b="VRECT")),
+
+    # bias resistors, beside the transistor rows
+    (("RB1", None),    "rhigh", (0.5, 36.76),   -18.0,  6.0, "P", dict(a="VD1", b="BN1")),
+    (("RB2", None),    "rhigh", (0.5, 36.76),   -13.0,  6.0, "P", dict(a="BP2", b="VD1")),
+
+    # gate bleeds
+    (("RG1", "RG2"),   "rhigh", (0.5, 7.35),      0.0, 84.0, "R", dict(a="GN1P", b="BN1")),
+    (("RG3", "RG4"),   "rhigh", (0.5, 7.35),      4.0, 84.0, "R", dict(a="GP1P", b="VSS")),
+    (("RG5", "RG6"),   "rhigh", (0.5, 7.35),      8.0, 84.0, "R", dict(a="GN2X", b="VRECT")),
+    (("RG7", "RG8"),   "rhigh", (0.5, 7.35),     12.0, 84.0, "R", dict(a="GP2X", b="BP2")),
+
+    # gate coupling capacitors
+    (("CG1", "CG2"),   "cmim", (36.5, 36.5),      0.0, 122.0, "C", dict(top="GN1P", bottom="Y")),
+    (("CG3", "CG4"),   "cmim", (36.5, 36.5),     44.0, 122.0, "C", dict(top="GP1P", bottom="RFN")),
+    (("CG5", "CG6"),   "cmim", (36.5, 36.5),     88.0, 122.0, "C", dict(top="GN2X", bottom="Y")),
+    (("CG7", "CG8"),   "cmim", (36.5, 36.5),    132.0, 122.0, "C", dict(top="GP2X", bottom="RFN")),
+]
+
+# lowest trunk of each channel, RFP side
+CHANNELS = {"N": 20.0, "P": 58.0, "R": 95.0, "C": 166.0, "CP": 44.0, "S": 184.0}
+TRUNK_PITCH = 2.5
+
+# x span of the trunks and of the joiner field
+CORE_LEFT  = -25.0
+JOIN_LEFT  = 180.0
+
+# ----------------------------------------------------------------------------
+# Pump capacitors C_P, one common-centroid row across the axis
+# ----------------------------------------------------------------------------
+# A is C_P of X (bottom plate RFP), B of Y (bottom plate RFN); four units each
+CP_ORDER = "ABBABAAB"
+CP_UNIT  = 63.25          # 4 x 63.25^2 um2 = one 126.5 um square
+CP_PITCH = 68.0
+CP_LEFT  = 232.0
+
+# ----------------------------------------------------------------------------
+# Storage capacitor C_S, one block above and its mirror below
+# ----------------------------------------------------------------------------
+# ten 25 pF units of 129.1 um square, drawn as three MIMs each (MIM.g)
+CS_UNIT    = 74.54
+CS_PITCH   = 78.5
+CS_COLUMNS = 5
+CS_ROWS    = 3
+CS_BOTTOM  = 196.0
+
+
+# ============================================================================
+# Drawing
+# ============================================================================
+
+class Drawing:
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.picks = []           # (net, x, y, channel, side) with the terminal's stack up to Metal4
+        self.trunks = {}          # (channel, side) -> {net: y}
+
+    # nets of one side
+
+    def net(self, name, side):
+        return MIRROR.get(name, name) if side < 0 else name
+
+    def pick(self, net, x, y, channel, lower):
+        """A terminal at (x, y) on metal lower, stacked up to Metal4."""
+        canvas = self.canvas
+        if kit.METALS.index(lower) < kit.METALS.index("Metal4"):
+            canvas.stack(lower, "Metal4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        elif lower == "Metal5":
+            canvas.cuts("Via4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        side = -1 if canvas.flip else 1
+        self.picks.append((net, x, y, channel, side))
+
+    # devices
+
+    def transistor(self, part, size, x, y, channel, nets, side):
+        canvas = self.canvas
+        w, l, ng = size
+        pcell = "nmosHV" if part == "nmos" else "pmosHV"
+        mos = kit.transistor(canvas, pcell, w, l, ng, x, y)
+        span = mos.outline.right - mos.outline.left
+
+        # gate reached from the left end of its bus
+        gate_y = mos.gate.center().y
+        canvas.box("Metal1", mos.gate.left - 1.5, mos.gate.bottom, mos.gate.left, mos.gate.top)
+        self.pick(self.net(nets["g"], side), mos.gate.left - 0.95, gate_y, channel, "Metal1")
+        self.pick(self.net(nets["s"], side), mos.outline.left + 0.25 * span, mos.source.center().y,
+                  channel, "Metal1")
+        self.pick(self.net(nets["d"], side), mos.outline.left + 0.75 * span, mos.drain.center().y,
+                  channel, "Metal2")
+
+        if part == "pmos":
+            # n-well tie below the source bus
+            tap_y = y - 2.6
+            canvas.device("ntap1", {"w": f"{span:g}u", "l": "1u"}, mos.outline.left, tap_y)
+            canvas.box("NWell", mos.outline.left - 1.2, tap_y - 0.5, mos.outline.right + 1.2,
+                       y + w / ng + 0.62)
+            self.pick(self.net(nets["b"], side), mos.outline.left + 0.5 * span, tap_y + 0.5,
+                      channel, "Metal1")
+
+    def tap(self, size, x, y, channel, nets, side):
+        w, l = size
+        self.canvas.device("ptap1", {"w": f"{w:g}u", "l": f"{l:g}u"}, x, y)
+        self.pick(self.net(nets["t"], side), x + w / 2 + 0.4, y + l - 0.5, channel, "Metal1")
+
+    def resistor(self, size, x, y, channel, nets, side):
+        canvas = self.canvas
+        w, l = size
+        canvas.device("rhigh", {"w": f"{w:g}u", "l": f"{l:g}u"}, x, y)
+        centre = x + w / 2
+        # lower end moved aside so that its drop passes the upper end
+        canvas.box("Metal1", centre - 1.5, y - 0.41, centre, y - 0.15)
+        self.pick(self.net(nets["a"], side), centre - 1.5, y - 0.28, channel, "Metal1")
+        self.pick(self.net(nets["b"], side), centre, y + l + 0.28, channel, "Metal1")
+
+    def capacitor(self, size, x, y, channel, nets, side):
+        canvas = self.canvas
+        w, l = size
+        canvas.device("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, x, y)
+        top = y + l
+
+        # bottom plate tab
+        canvas.box("Metal5", x + 9.0, top, x + 11.0, top + 2.6)
+        self.pick(self.net(nets["bottom"], side), x + 10.0, top + 1.9, channel, "Metal5")
+
+        # top plate tab down to a Metal5 island
+        canvas.box("TopMetal1", x + 24.0, top - 1.0, x + 28.0, top + 5.5)
+        canvas.cuts("TopVia1", x + 24.5, top + 3.0, x + 27.5, top + 5.0)
+        self.pick(self.net(nets["top"], side), x + 26.0, top + 4.0, channel, "Metal5")
+
+    def devices(self, side):
+        self.canvas.flip = side < 0
+        for names, part, size, x, y, channel, nets in DEVICES:
+            if side < 0 and names[1] is None:
+                continue
+            if part in ("nmos", "pmos"):
+                self.transistor(part, size, x, y, channel, nets, side)
+            elif part == "ptap":
+                self.tap(size, x, y, channel, nets, side)
+            elif part == "rhigh":
+                self.resistor(size, x, y, channel, nets, side)
+            elif part == "cmim":
+                self.capacitor(size, x, y, channel, nets, side)
+            else:
+                raise ValueError(f"unknown part {part}")
+        self.canvas.flip = False
+
+    # pump capacitors
+
+    def pump_capacitors(self):
+        canvas = self.canvas
+        half = CP_UNIT / 2
+        for role, side in (("A", 1), ("B", -1)):
+            canvas.flip = side < 0
+            plate, pumped = self.net("RFP", side), self.net("X", side)
+            columns = [index for index, unit in enumerate(CP_ORDER) if unit == role]
+            for index in columns:
+                x = CP_LEFT + index * CP_PITCH
+                canvas.device("cmim", {"w": f"{CP_UNIT:g}u", "l": f"{CP_UNIT:g}u"}, x, -half)
+                # bottom plate tabs and top plate tab
+                for offset in (5.0, CP_UNIT - 15.0):
+                    canvas.box("Metal5", x + offset, half, x + offset + 10.0, 35.5)
+                canvas.box("TopMetal1", x + 20.0, half - 1.0, x + CP_UNIT - 20.0, 40.0)
+                # one pick of each net per unit
+                self.pick(plate, x + 10.0, 34.5, "CP", "Metal5")
+                centre = x + half
+                canvas.box("Metal5", centre - 1.5, 37.5, centre + 1.5, 39.5)
+                canvas.cuts("TopVia1", centre - 1.5, 37.5, centre + 1.5, 39.5)
+                self.pick(pumped, centre, 38.5, "CP", "Metal5")
+            first = CP_LEFT + columns[0] * CP_PITCH
+            last = CP_LEFT + columns[-1] * CP_PITCH + CP_UNIT
+            canvas.box("Metal5", first, 33.5, last, 35.5)
+            canvas.box("TopMetal1", first + 20.0, 37.0, last - 20.0, 40.0)
+        canvas.flip = False
+
+    # storage capacitor
+
+    def storage_capacitor(self):
+        canvas = self.canvas
+        width = CS_COLUMNS * CS_PITCH - (CS_PITCH - CS_UNIT)
+        left = CP_LEFT
+        height = CS_ROWS * CS_PITCH - (CS_PITCH - CS_UNIT)
+        for side in (1, -1):
+            canvas.flip = side < 0
+            canvas.box("Metal5", left - 0.6, CS_BOTTOM - 0.6, left + width + 0.6, CS_BOTTOM + height + 0.6)
+            for column in range(CS_COLUMNS):
+                x = left + column * CS_PITCH
+                for row in range(CS_ROWS):
+                    y = CS_BOTTOM + row * CS_PITCH
+                    canvas.device("cmim", {"w": f"{CS_UNIT:g}u", "l": f"{CS_UNIT:g}u"}, x, y)
+                    # top plate grid
+                    if column + 1 < CS_COLUMNS:
+                        canvas.box("TopMetal1", x + CS_UNIT - 2.0, y + 30.0, x + CS_PITCH + 2.0, y + 44.0)
+                    if row + 1 < CS_ROWS:
+                        canvas.box("TopMetal1", x + 30.0, y + CS_UNIT - 2.0, x + 44.0, y + CS_PITCH + 2.0)
+
+                # VRECT from the bottom row's top plate
+                centre = x + CS_UNIT / 2
+                canvas.box("TopMetal1", centre - 3.0, CS_BOTTOM - 6.0, centre + 3.0, CS_BOTTOM + 2.0)
+                for offset in (-1.5, 1.5):
+                    canvas.box("Metal5", centre + offset - 1.2, CS_BOTTOM - 5.5, centre + offset + 1.2,
+                               CS_BOTTOM - 3.0)
+                    canvas.cuts("TopVia1", centre + offset - 1.2, CS_BOTTOM - 5.5, centre + offset + 1.2,
+                                CS_BOTTOM - 3.0)
+                    self.pick("VRECT", centre + offset, CS_BOTTOM - 4.25, "S", "Metal5")
+
+                # VSS from the bottom plates
+                for tab in (x + 10.0, x + CS_UNIT - 10.0):
+                    canvas.box("Metal5", tab - 1.5, CS_BOTTOM - 6.0, tab + 1.5, CS_BOTTOM)
+                    self.pick("VSS", tab, CS_BOTTOM - 5.0, "S", "Metal5")
+        canvas.flip = False
+
+    # trunks, drops and joiners
+
+    def wiring(self):
+        canvas = self.canvas
+        right = CP_LEFT + len(CP_ORDER) * CP_PITCH
+        nets_in = {}
+        for net, x, y, channel, side in self.picks:
+            nets_in.setdefault((channel, side), [])
+            if net not in nets_in[(channel, side)]:
+                nets_in[(channel, side)].append(net)
+
+        # trunks
+        joiner_nets = sorted({net for net, *_ in self.picks})
+        joiner_x = {net: JOIN_LEFT + index * TRUNK_PITCH for index, net in enumerate(joiner_nets)}
+        join_right = JOIN_LEFT + len(joiner_nets) * TRUNK_PITCH
+        spans = {"CP": (JOIN_LEFT - 1.0, right), "S": (CORE_LEFT, right)}
+        levels = {}
+        for (channel, side), nets in nets_in.items():
+            left, end = spans.get(channel, (CORE_LEFT, join_right))
+            for index, net in enumerate(nets):
+                y = side * (CHANNELS[channel] + index * TRUNK_PITCH)
+                width = 1.5 if net in WIDE else 1.0
+                canvas.box("Metal3", left, y - width / 2, end, y + width / 2)
+                self.trunks[(channel, side, net)] = y
+                levels.setdefault(net, []).append(y)
+
+        # drops
+        for net, x, y, channel, side in self.picks:
+            trunk = self.trunks[(channel, side, net)]
+            width = 1.0 if net in WIDE else 0.6
+            canvas.box("Metal4", x - width / 2, min(side * y, trunk) - 0.5, x + width / 2, max(side * y, trunk) + 0.5)
+            canvas.cuts("Via3", x - 0.5, trunk - 0.5, x + 0.5, trunk + 0.5)
+
+        # joiners
+        for net, ys in levels.items():
+            x = joiner_x[net]
+            width = 1.5 if net in WIDE else 1.0
+            if len(ys) > 1:
+                canvas.box("Metal4", x - width / 2, min(ys) - 0.75, x + width / 2, max(ys) + 0.75)
+                for y in ys:
+                    canvas.cuts("Via3", x - width / 2, y - 0.5, x + width / 2, y + 0.5)
+
+        # ports on their trunks
+        for net in PORTS:
+            channel, side = next((c, s) for (c, s, n) in self.trunks if n == net)
+            y = self.trunks[(channel, side, net)]
+            left = spans.get(channel, (CORE_LEFT, join_right))[0]
+            canvas.label(net, "Metal3", left + 2.0, y - 0.5, left + 6.0, y + 0.5)
+
+
+def main():
+    output = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", f"{CELL}.gds")
+    canvas = kit.Canvas(CELL, os.path.join(ROOT, "build", "tmp", "pcells"))
+    drawing = Drawing(canvas)
+    for side in (1, -1):
+        drawing.devices(side)
+    drawing.pump_capacitors()
+    drawing.storage_capacitor()
+    drawing.wiring()
+    canvas.write(output)
+    box = canvas.top.dbbox()
+    print(f"{CELL}: {box.width():.1f} x {box.height():.1f} um, written to {output}")
+
+
+if __name__ == "__main__":
+    main()
