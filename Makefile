@@ -12,13 +12,13 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: check test layout signoff pending receiver lock clean
+.PHONY: check test layout extracted signoff pending receiver lock clean
 
 # ----------------------------------------------------------------------------
 # Test
 # ----------------------------------------------------------------------------
 
-check: test layout signoff
+check: test layout extracted signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +40,11 @@ pending:
 layout:
 	$(KLAYOUT_PYTHON) layout/rectifier.py build/gds/fathar_rectifier.gds
 	$(PYTHON) layout/schematic.py netlist/fathar_rectifier.spice build/netlist/fathar_rectifier.spice
+
+# Magic's netlist with each device's fingers joined, for the benches
+extracted: layout
+	$(SIGNOFF) extract signoff/rectifier.toml fathar_rectifier -D joined=
+	$(PYTHON) layout/merge.py build/extracted/fathar_rectifier.spice build/extracted/fathar_rectifier_joined.spice
 
 # ----------------------------------------------------------------------------
 # Design runs

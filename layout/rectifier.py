@@ -86,8 +86,18 @@ JOIN_LEFT  = 180.0
 # ----------------------------------------------------------------------------
 # Pump capacitors C_P, one common-centroid row across the axis
 # ----------------------------------------------------------------------------
-# A is C_P of X (bottom plate RFP), B of Y (bottom plate RFN); four units each
-CP_ORDER = "ABBABAAB"
+# top plate and bottom plate of each unit, left to right; C_P of X and of Y
+# have four units each, and both centroids fall on the middle of the row
+CP_UNITS = [
+    ("X", "RFP"),
+    ("Y", "RFN"),
+    ("Y", "RFN"),
+    ("X", "RFP"),
+    ("Y", "RFN"),
+    ("X", "RFP"),
+    ("X", "RFP"),
+    ("Y", "RFN"),
+]
 CP_UNIT  = 63.25          # 4 x 63.25^2 um2 = one 126.5 um square
 CP_PITCH = 68.0
 CP_LEFT  = 232.0
@@ -205,29 +215,39 @@ class Drawing:
     # pump capacitors
 
     def pump_capacitors(self):
+        """Each unit's top plate leaves on the side of its pumped node, its bottom plate on the side of its pin."""
         canvas = self.canvas
         half = CP_UNIT / 2
-        for role, side in (("A", 1), ("B", -1)):
-            canvas.flip = side < 0
-            plate, pumped = self.net("RFP", side), self.net("X", side)
-            columns = [index for index, unit in enumerate(CP_ORDER) if unit == role]
-            for index in columns:
-                x = CP_LEFT + index * CP_PITCH
-                canvas.device("cmim", {"w": f"{CP_UNIT:g}u", "l": f"{CP_UNIT:g}u"}, x, -half)
-                # bottom plate tabs and top plate tab
-                for offset in (5.0, CP_UNIT - 15.0):
-                    canvas.box("Metal5", x + offset, half, x + offset + 10.0, 35.5)
-                canvas.box("TopMetal1", x + 20.0, half - 1.0, x + CP_UNIT - 20.0, 40.0)
-                # one pick of each net per unit
-                self.pick(plate, x + 10.0, 34.5, "CP", "Metal5")
-                centre = x + half
-                canvas.box("Metal5", centre - 1.5, 37.5, centre + 1.5, 39.5)
-                canvas.cuts("TopVia1", centre - 1.5, 37.5, centre + 1.5, 39.5)
-                self.pick(pumped, centre, 38.5, "CP", "Metal5")
+        sides = {"X": 1, "RFP": 1, "Y": -1, "RFN": -1}
+        for index, (top, bottom) in enumerate(CP_UNITS):
+            x = CP_LEFT + index * CP_PITCH
+            canvas.device("cmim", {"w": f"{CP_UNIT:g}u", "l": f"{CP_UNIT:g}u"}, x, -half)
+
+            # bottom plate tabs up to the pin's Metal5 bus
+            canvas.flip = sides[bottom] < 0
+            for offset in (5.0, CP_UNIT - 15.0):
+                canvas.box("Metal5", x + offset, half, x + offset + 10.0, 35.5)
+            self.pick(bottom, x + 10.0, 34.5, "CP", "Metal5")
+
+            # top plate tab up to the pumped node's TopMetal1 bus
+            canvas.flip = sides[top] < 0
+            canvas.box("TopMetal1", x + 20.0, half - 1.0, x + CP_UNIT - 20.0, 40.0)
+            centre = x + half
+            canvas.box("Metal5", centre - 1.5, 37.5, centre + 1.5, 39.5)
+            canvas.cuts("TopVia1", centre - 1.5, 37.5, centre + 1.5, 39.5)
+            self.pick(top, centre, 38.5, "CP", "Metal5")
+        canvas.flip = False
+
+        # buses over the units that reach them
+        for net, layer, low, high, inset in (("RFP", "Metal5", 33.5, 35.5, 0.0), ("RFN", "Metal5", 33.5, 35.5, 0.0),
+                                             ("X", "TopMetal1", 37.0, 40.0, 20.0), ("Y", "TopMetal1", 37.0, 40.0, 20.0)):
+            columns = [index for index, unit in enumerate(CP_UNITS) if net in unit]
+            if not columns:
+                continue
+            canvas.flip = sides[net] < 0
             first = CP_LEFT + columns[0] * CP_PITCH
             last = CP_LEFT + columns[-1] * CP_PITCH + CP_UNIT
-            canvas.box("Metal5", first, 33.5, last, 35.5)
-            canvas.box("TopMetal1", first + 20.0, 37.0, last - 20.0, 40.0)
+            canvas.box(layer, first + inset, low, last - inset, high)
         canvas.flip = False
 
     # storage capacitor
@@ -271,7 +291,7 @@ class Drawing:
 
     def wiring(self):
         canvas = self.canvas
-        right = CP_LEFT + len(CP_ORDER) * CP_PITCH
+        right = CP_LEFT + len(CP_UNITS) * CP_PITCH
         nets_in = {}
         for net, x, y, channel, side in self.picks:
             nets_in.setdefault((channel, side), [])

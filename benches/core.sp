@@ -1,0 +1,150 @@
+* core.sp    Rectifier core efficiency at 700 mV and 100 uA
+
+* ----------------------------------------------------------------------------
+* Antenna fixture
+* ----------------------------------------------------------------------------
+* The corner's vdd is not used: the carrier amplitude and the load set VRECT.
+Vamplitude amplitude 0 DC 0.105
+Bsourcep sourcep middle V=v(amplitude)/2*sin(2*3.141592653589793*915e6*time)
+Bsourcen middle sourcen V=v(amplitude)/2*sin(2*3.141592653589793*915e6*time)
+Rmiddle middle 0 100meg
+
+* 1.72 Ohm source, 6.0 nH with 1.72 Ohm loss, split about the midpoint
+Rsourcep sourcep antennap 0.86
+Lantennap antennap lossp 3n
+Rlossp lossp RFP 0.86
+Rsourcen sourcen antennan 0.86
+Lantennan antennan lossn 3n
+Rlossn lossn RFN 0.86
+
+Xtuning RFP RFN fathar_tuning
+
+* ----------------------------------------------------------------------------
+* Core and load
+* ----------------------------------------------------------------------------
+Vmeterp RFP RFPcore DC 0
+Vmetern RFN RFNcore DC 0
+Xcore RFPcore RFNcore VRECT 0 fathar_rectifier
+Iload VRECT 0 DC 100u
+
+* VRECT held during the search, opened for the final run
+Vhold hold 0 DC 1.04
+Rhold hold VRECT 20
+
+.save v(RFP) v(RFN) v(VRECT) i(Vmeterp) i(Vhold)
+
+.control
+let period = 1.0929e-9
+let target = 0.7
+let vhold = 1.04
+let source = 0.105
+let rout = 1500
+let surplus_last = 0
+let vhold_last = 0
+let settled = 0
+let tnext = 300 * period
+
+* ----------------------------------------------------------------------------
+* Settled point
+* ----------------------------------------------------------------------------
+* VRECT is held through 20 Ohm. After 300 cycles for the bias nodes, each
+* trial of 60 cycles reads the surplus current over its last 40 and the pin
+* amplitude. VRECT moves by 0.7 of the surplus times the output resistance,
+* and the source scales to the pin amplitude. The resistance comes from the
+* secant, kept within 0.5 to 3 kOhm, because each trial also moves the pin
+* amplitude and slow bias nodes make single readings noisy.
+delete all
+stop when time > $&tnext
+tran 10p 1 0 20p
+let trial = 0
+while trial < 12
+  let tstart = tnext + 20 * period
+  let tnext = tnext + 60 * period
+  delete all
+  stop when time > $&tnext
+  resume
+  let surplus = -1
+  let pins = -1
+  meas tran surplus avg i(Vhold) from=$&tstart to=$&tnext
+  let vpins = v(RFP) - v(RFN)
+  meas tran pins pp vpins from=$&tstart to=$&tnext
+  if pins < 0
+    echo "core: no pin reading in trial $&trial"
+    quit 1
+  end
+  let pins = pins / 2
+  if trial > 0
+    let slope = (surplus - surplus_last) / (vhold - vhold_last)
+    if slope < 0
+      let rout = -1 / slope
+    end
+    if rout > 3000
+      let rout = 3000
+    end
+    if rout < 500
+      let rout = 500
+    end
+  end
+  echo "core: trial $&trial VRECT $&vhold V surplus $&surplus A pins $&pins V source $&source V"
+  if (abs(surplus) * rout < 1e-3) and (abs(pins / target - 1) < 0.01)
+    let settled = 1
+    break
+  end
+  let surplus_last = surplus
+  let vhold_last = vhold
+  let step = 0.7 * surplus * rout
+  if step > 0.08
+    let step = 0.08
+  end
+  if step < -0.08
+    let step = -0.08
+  end
+  let vhold = vhold + step
+  let source = source * target / pins
+  alter vhold dc = $&vhold
+  alter vamplitude dc = $&source
+  let trial = trial + 1
+end
+
+* ----------------------------------------------------------------------------
+* Carrier run from the settled storage voltage
+* ----------------------------------------------------------------------------
+* 100 cycles with the hold opened, figures over the last 50
+alter rhold 1e12
+let topen = tnext
+let tmiddle = tnext + 50 * period
+let tnext = tnext + 100 * period
+delete all
+stop when time > $&tnext
+resume
+
+let vrect_first = -1
+let vrect_last = -1
+let pins = -1
+meas tran vrect_first avg v(VRECT) from=$&topen to=$&tmiddle
+meas tran vrect_last avg v(VRECT) from=$&tmiddle to=$&tnext
+let vpins = v(RFP) - v(RFN)
+meas tran pins pp vpins from=$&tmiddle to=$&tnext
+let power = (v(RFP) - v(RFN)) * i(Vmeterp)
+let pin_power = 0
+meas tran pin_power avg power from=$&tmiddle to=$&tnext
+
+if (vrect_last > 0) and (vrect_first > 0) and (pin_power > 0) and (pins > 0)
+  let efficiency_pct = 100 * vrect_last * 100e-6 / pin_power
+  let vrect_change_mv = 1000 * (vrect_last - vrect_first)
+  let vrect_v = vrect_last
+  let pins_mv = 500 * pins
+  let input_uw = 1e6 * pin_power
+  echo "efficiency_pct = $&efficiency_pct"
+  echo "vrect_change_mv = $&vrect_change_mv"
+  echo "vrect_v = $&vrect_v"
+  echo "pins_mv = $&pins_mv"
+  echo "input_uw = $&input_uw"
+  echo "settled = $&settled"
+else
+  echo "core: the carrier run gave no reading"
+  quit 1
+end
+.endc
+
+.end
