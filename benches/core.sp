@@ -51,7 +51,7 @@ let tnext = 300 * period
 * trial of 60 cycles reads the surplus current over its last 40 and the pin
 * amplitude. VRECT moves by 0.7 of the surplus times the output resistance,
 * and the source scales to the pin amplitude. The resistance comes from the
-* secant, kept within 0.5 to 3 kOhm, because each trial also moves the pin
+* secant, kept within 0.5 to 10 kOhm, because each trial also moves the pin
 * amplitude and slow bias nodes make single readings noisy.
 delete all
 stop when time > $&tnext
@@ -78,8 +78,8 @@ while trial < 12
     if slope < 0
       let rout = -1 / slope
     end
-    if rout > 3000
-      let rout = 3000
+    if rout > 10000
+      let rout = 10000
     end
     if rout < 500
       let rout = 500
@@ -135,15 +135,22 @@ if (vrect_last > 0) and (vrect_first > 0) and (pin_power > 0) and (pins > 0)
   let vrect_v = vrect_last
   let pins_mv = 500 * pins
   let input_uw = 1e6 * pin_power
-  echo "efficiency_pct = $&efficiency_pct"
   echo "vrect_change_mv = $&vrect_change_mv"
   echo "vrect_v = $&vrect_v"
   echo "pins_mv = $&pins_mv"
   echo "input_uw = $&input_uw"
-  echo "settled = $&settled"
+  echo "search_settled = $&settled"
 else
   echo "core: the carrier run gave no reading"
   quit 1
+end
+
+* The efficiency counts only at a settled point: VRECT within 1 mV over the
+* last two windows (about 4.6 uA into C_S) and the pins within 1% of 700 mV.
+if (abs(vrect_change_mv) <= 1) and (abs(pins_mv / 700 - 1) <= 0.01)
+  echo "efficiency_pct = $&efficiency_pct"
+else
+  echo "core: no settled point, efficiency $&efficiency_pct % at VRECT $&vrect_v V is not printed as a figure"
 end
 .endc
 

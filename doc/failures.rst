@@ -217,3 +217,42 @@ against VREF follows the sag down. A sense of VREF against a held copy of itself
 tried in scratch, cut the fast_hot case from 234 to 105 ns but held VREF low at
 start-up and failed at slow_cold. This failure is not fixed yet.
 
+
+6. Drawn rectifier core
+=======================
+
+6.1 Gate strap left the fingers floating
+----------------------------------------
+
+The poly strap that joins the gate fingers started 0.02 um above the ends that
+the kit's PCell draws, so every finger floated. Magic then spent over ten
+minutes on one transistor and was stopped. The strap now overlaps the finger
+ends by 0.06 um.
+
+6.2 MIM devices above the kit's size limit
+------------------------------------------
+
+The schematic has C_P as two 126.5 um squares and C_S as ten 129.1 um squares,
+but the kit's DRC allows at most 5625 um2 for one MIM (MIM.g). C_P is drawn as
+eight units of 63.25 um and C_S as thirty units of 74.54 um. The lvs check adds
+the areas of parallel MIM devices, so one schematic device matches several
+drawn units of the same total area.
+
+6.3 Extracted fingers read a higher efficiency
+----------------------------------------------
+
+Magic writes each finger of a multi-finger PCell as a device of its own. The
+kit's MOS model is not consistent across that split at 915 MHz: an NMOS gate of
+200 um driven with 0.3 V peak takes 7.4 uW as one device with ng=20 and 2.8 uW
+as twenty single fingers. The core bench read 65.3% on Magic's netlist against
+43.1% on the schematic (tt), and took 10 CPU-min. The fingers of each device are
+now joined into one device with ng before the benches run, which reads 45.1%
+(tt) in 41 CPU-s.
+
+6.4 Total MIM area above the kit's recommendation
+-------------------------------------------------
+
+The core holds 209349 um2 of MIM (C_S 166686, C_P 32004, gate capacitors
+10658), above the 174800 um2 per chip that the kit's DRC recommends (MIM.gR).
+C_S at 250 pF can't be built from cap_cmim alone within that figure. This
+failure is not fixed yet.
