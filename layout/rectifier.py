@@ -40,6 +40,7 @@ WIDE = {"RFP", "RFN", "X", "Y", "VD1", "VRECT", "VSS"}
 # ----------------------------------------------------------------------------
 # name (RFP side, RFN side or None), part, size, lower left (um), channel, nets
 #   nmos, pmos   size (w, l, ng)   nets d g s (b for pmos, its n-well tie)
+#   nmos_iso     size (w, l, ng)   nets d g s b (p-well tie) nw (deep n-well ring), in the kit's isolbox
 #   rhigh        size (w, l)       nets a (lower end) b (upper end)
 #   cmim         size (w, l)       nets top bottom
 #   ptap         size (w, l)       nets t
@@ -76,7 +77,7 @@ DEVICES = [
 ]
 
 # lowest trunk of each channel, RFP side
-CHANNELS = {"N": 20.0, "P": 58.0, "R": 95.0, "C": 166.0, "CP": 44.0, "S": 184.0}
+CHANNELS = {"N": 20.0, "P": 58.0, "R": 95.0, "C": 166.0, "CP": 44.0, "S": 49.5}
 TRUNK_PITCH = 2.5
 
 # x span of the trunks and of the joiner field
@@ -105,12 +106,13 @@ CP_LEFT  = 232.0
 # ----------------------------------------------------------------------------
 # Storage capacitor C_S, one block above and its mirror below
 # ----------------------------------------------------------------------------
-# ten 25 pF units of 129.1 um square, drawn as three MIMs each (MIM.g)
+# ten 25 pF units of 129.1 um square, drawn as three MIMs each (MIM.g),
+# beside the core over the C_P row
 CS_UNIT    = 74.54
 CS_PITCH   = 78.5
 CS_COLUMNS = 5
 CS_ROWS    = 3
-CS_BOTTOM  = 196.0
+CS_BOTTOM  = 60.0
 
 
 # ============================================================================
@@ -165,6 +167,23 @@ class Drawing:
             self.pick(self.net(nets["b"], side), mos.outline.left + 0.5 * span, tap_y + 0.5,
                       channel, "Metal1")
 
+    def isolated(self, size, x, y, channel, nets, side):
+        """NMOS in the kit's isolated p-well, with a p-well tie on its left."""
+        canvas = self.canvas
+        w, l, ng = size
+        self.transistor("nmos", size, x, y, channel, nets, side)
+        height = w / ng
+        canvas.device("ptap1", {"w": "0.78u", "l": f"{height:g}u"}, x - 3.0, y)
+        self.pick(self.net(nets["b"], side), x - 2.21, y + height - 0.5, channel, "Metal1")
+
+        # box 2 um clear of the tie, the source bus and the drain bus
+        span = ng * (l + 0.38) + 0.16
+        left, bottom = x - 5.0, y - 2.9
+        inner_x, inner_y = span + 7.0, height + 6.35
+        canvas.device("isolbox", {"l": f"{inner_x + 2.1:.2f}u", "w": f"{inner_y + 2.1:.2f}u", "cont_ring": "O"},
+                      left, bottom)
+        self.pick(self.net(nets["nw"], side), left - 0.54, bottom + inner_y / 2, channel, "Metal1")
+
     def tap(self, size, x, y, channel, nets, side):
         w, l = size
         self.canvas.device("ptap1", {"w": f"{w:g}u", "l": f"{l:g}u"}, x, y)
@@ -202,6 +221,8 @@ class Drawing:
                 continue
             if part in ("nmos", "pmos"):
                 self.transistor(part, size, x, y, channel, nets, side)
+            elif part == "nmos_iso":
+                self.isolated(size, x, y, channel, nets, side)
             elif part == "ptap":
                 self.tap(size, x, y, channel, nets, side)
             elif part == "rhigh":
@@ -302,7 +323,7 @@ class Drawing:
         joiner_nets = sorted({net for net, *_ in self.picks})
         joiner_x = {net: JOIN_LEFT + index * TRUNK_PITCH for index, net in enumerate(joiner_nets)}
         join_right = JOIN_LEFT + len(joiner_nets) * TRUNK_PITCH
-        spans = {"CP": (JOIN_LEFT - 1.0, right), "S": (CORE_LEFT, right)}
+        spans = {"CP": (JOIN_LEFT - 1.0, right), "S": (JOIN_LEFT - 1.0, right)}
         levels = {}
         for (channel, side), nets in nets_in.items():
             left, end = spans.get(channel, (CORE_LEFT, join_right))
