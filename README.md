@@ -59,9 +59,9 @@ given in the following table.
 ## 2. Results
 
 The figures below come from one run of `signoff run signoff/fathar.toml` on the
-schematic netlists with estimated wire loads. No figure is from an extracted layout
-yet, and the model is not built. Worst means the worst corner (or mismatch sample)
-for the limit. The carrier benches run the whole macro; the other rows come from
+schematic netlists with estimated wire loads. None of them is from an extracted
+layout (the drawn core has its own figures in section 2.1), and the model is not
+built. Worst means the worst corner (or mismatch sample) for the limit. The carrier benches run the whole macro; the other rows come from
 block decks fed from the corner's supply through 2 kOhm onto the rectifier cell.
 
 | Row | Limit | Worst | Where | Status |
@@ -111,17 +111,46 @@ instead of stopping the bench; and the wake-up figure at slow_cold, which the
 release run printed but the bench had refused on a gmin-stepping warning. Every open item, with its reason, is listed in
 `signoff/pending`.
 
+### 2.1 Drawn rectifier core
+
+The rectifier core is drawn by `layout/rectifier.py` with the kit's PCells (figure
+`doc/rectifier_layout.png`). The two stages are mirrored about the RFP/RFN axis,
+C_P is one common-centroid row of eight 63.25 um MIM units, and C_S is thirty 74.54 um
+MIM units in two blocks mirrored about the same axis, because the kit allows at most
+5625 um2 for one MIM device. The cell measures 801 x 584 um (468010 um2).
+
+`signoff/rectifier.toml` holds the core alone to its locked row on Magic's netlist
+with the fingers of each transistor joined into one device (`layout/merge.py`), since
+the kit's MOS model loses less gate power at 915 MHz when a device is written finger by
+finger. The core bench (`benches/core.sp`) drives the pins through the antenna fixture
+and the tuning cell at 700 mV with 100 uA of load, and prints the efficiency only where
+VRECT moves by less than 1 mV between the last two 50-cycle windows. The figures below
+come from `signoff sim` on the extracted netlist.
+
+| Corner | Efficiency | VRECT | Change over the last window | Status |
+|---|---|---|---|---|
+| tt | 45.3% | 1.064 V | 0.10 mV | met |
+| fast_hot | 39.4% | 1.072 V | -0.13 mV | met |
+| slow_cold | | 0.702 V, falling | -7.5 mV | no settled point |
+
+At slow_cold the core delivers less than 100 uA at 700 mV, so VRECT does not settle.
+LVS matches, and DRC reports only MIM.gR, the kit's recommended limit of 174800 um2 of
+MIM per chip, against the 209349 um2 that the core holds. Both are in `signoff/pending`.
+
 ## 3. Use
 
-Two commands cover normal work:
+The commands below cover normal work.
 
 | Command | What it does |
 |---|---|
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
-| `make check` | pytest, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make layout` | the rectifier core's GDS and the schematic that lvs reads, under `build/` |
+| `make extracted` | the core's extracted netlist with joined fingers, for `signoff/rectifier.toml` |
+| `make check` | pytest, the layout and its extraction, then `signoff run` on every configuration in `signoff/`, then the open items |
 
-Both need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a
+They need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with NumPy and pytest, KLayout's Python module (`$PYTHON_EXE` if set), and
+`signoff`, the project's sign-off tool. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in `signoff/pending`, which `make check`
 prints.
