@@ -48,18 +48,20 @@ let tnext = 300 * period
 * Settled point
 * ----------------------------------------------------------------------------
 * VRECT is held through 20 Ohm. After 300 cycles for the bias nodes, each
-* trial of 60 cycles reads the surplus current over its last 40 and the pin
-* amplitude. VRECT moves by 0.7 of the surplus times the output resistance,
-* and the source scales to the pin amplitude. The resistance comes from the
-* secant, kept within 0.5 to 10 kOhm, because each trial also moves the pin
-* amplitude and slow bias nodes make single readings noisy.
+* trial of 40 cycles reads the surplus current over its last 30 and the pin
+* amplitude, and the source scales to the pin amplitude. Only a trial with
+* the pins within 1% moves VRECT, because the surplus follows the amplitude
+* more steeply than VRECT. VRECT then moves by 0.7 of the surplus times the
+* output resistance, taken from the secant between such trials and kept
+* within 0.5 to 10 kOhm, since slow bias nodes make single readings noisy.
 delete all
 stop when time > $&tnext
 tran 10p 1 0 20p
 let trial = 0
-while trial < 12
-  let tstart = tnext + 20 * period
-  let tnext = tnext + 60 * period
+let moves = 0
+while trial < 20
+  let tstart = tnext + 10 * period
+  let tnext = tnext + 40 * period
   delete all
   stop when time > $&tnext
   resume
@@ -73,35 +75,38 @@ while trial < 12
     quit 1
   end
   let pins = pins / 2
-  if trial > 0
-    let slope = (surplus - surplus_last) / (vhold - vhold_last)
-    if slope < 0
-      let rout = -1 / slope
-    end
-    if rout > 10000
-      let rout = 10000
-    end
-    if rout < 500
-      let rout = 500
-    end
-  end
   echo "core: trial $&trial VRECT $&vhold V surplus $&surplus A pins $&pins V source $&source V"
-  if (abs(surplus) * rout < 1e-3) and (abs(pins / target - 1) < 0.01)
-    let settled = 1
-    break
+  if abs(pins / target - 1) < 0.01
+    if moves > 0
+      let slope = (surplus - surplus_last) / (vhold - vhold_last)
+      if slope < 0
+        let rout = -1 / slope
+      end
+      if rout > 10000
+        let rout = 10000
+      end
+      if rout < 500
+        let rout = 500
+      end
+    end
+    if abs(surplus) * rout < 1e-3
+      let settled = 1
+      break
+    end
+    let surplus_last = surplus
+    let vhold_last = vhold
+    let step = 0.7 * surplus * rout
+    if step > 0.08
+      let step = 0.08
+    end
+    if step < -0.08
+      let step = -0.08
+    end
+    let vhold = vhold + step
+    alter vhold dc = $&vhold
+    let moves = moves + 1
   end
-  let surplus_last = surplus
-  let vhold_last = vhold
-  let step = 0.7 * surplus * rout
-  if step > 0.08
-    let step = 0.08
-  end
-  if step < -0.08
-    let step = -0.08
-  end
-  let vhold = vhold + step
   let source = source * target / pins
-  alter vhold dc = $&vhold
   alter vamplitude dc = $&source
   let trial = trial + 1
 end
@@ -109,11 +114,11 @@ end
 * ----------------------------------------------------------------------------
 * Carrier run from the settled storage voltage
 * ----------------------------------------------------------------------------
-* 100 cycles with the hold opened, figures over the last 50
+* 200 cycles with the hold opened, figures over the last 50 and the 50 before
 alter rhold 1e12
-let topen = tnext
-let tmiddle = tnext + 50 * period
-let tnext = tnext + 100 * period
+let topen = tnext + 100 * period
+let tmiddle = tnext + 150 * period
+let tnext = tnext + 200 * period
 delete all
 stop when time > $&tnext
 resume
