@@ -125,13 +125,14 @@ the kit's MOS model loses less gate power at 915 MHz when a device is written fi
 finger. The core bench (`benches/core.sp`) drives the pins through the antenna fixture
 and the tuning cell at 700 mV with 100 uA of load, and prints the efficiency only where
 VRECT moves by less than 1 mV between the last two 50-cycle windows. The figures below
-come from `signoff sim` on the extracted netlist.
+come from `signoff run signoff/rectifier.toml --only spec` on the extracted
+netlist.
 
 | Corner | Efficiency | VRECT | Change over the last window | Status |
 |---|---|---|---|---|
-| tt | 45.3% | 1.064 V | 0.10 mV | met |
-| fast_hot | 39.4% | 1.072 V | -0.13 mV | met |
-| slow_cold | | 0.702 V, falling | -7.5 mV | no settled point |
+| tt | 45.1% | 1.052 V | 0.39 mV | met |
+| fast_hot | 38.9% | 1.078 V | 0.03 mV | met |
+| slow_cold | | 0.847 V, falling | -8.5 mV | no settled point |
 
 At slow_cold the core delivers less than 100 uA at 700 mV, so VRECT does not settle.
 LVS matches, and DRC reports only MIM.gR, the kit's recommended limit of 174800 um2 of
