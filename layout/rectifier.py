@@ -41,7 +41,7 @@ WIDE = {"RFP", "RFN", "X", "Y", "VD1", "VRECT", "VSS"}
 # name (RFP side, RFN side or None), part, size, lower left (um), channel, nets
 #   nmos, pmos   size (w, l, ng)   nets d g s (b for pmos, its n-well tie)
 #   nmos_iso     size (w, l, ng)   nets d g s b (p-well tie) nw (deep n-well ring), in the kit's isolbox
-#   rhigh        size (w, l)       nets a (lower end) b (upper end)
+#   rhigh        size (w, l) or (w, l, bends)   nets a (first end) b (second end)
 #   cmim         size (w, l)       nets top bottom
 #   ptap         size (w, l)       nets t
 
@@ -191,13 +191,24 @@ class Drawing:
 
     def resistor(self, size, x, y, channel, nets, side):
         canvas = self.canvas
-        w, l = size
-        canvas.device("rhigh", {"w": f"{w:g}u", "l": f"{l:g}u"}, x, y)
-        centre = x + w / 2
-        # lower end moved aside so that its drop passes the upper end
-        canvas.box("Metal1", centre - 1.5, y - 0.41, centre, y - 0.15)
-        self.pick(self.net(nets["a"], side), centre - 1.5, y - 0.28, channel, "Metal1")
-        self.pick(self.net(nets["b"], side), centre, y + l + 0.28, channel, "Metal1")
+        w, l = size[:2]
+        params = {"w": f"{w:g}u", "l": f"{l:g}u"}
+        if len(size) > 2:
+            # the PCell's l is one segment; each bend adds 2 w and the 0.18 um poly space
+            bends = size[2]
+            params = {"w": f"{w:g}u", "l": f"{kit.snap((l - bends * (2 * w + 0.18)) / (bends + 1), 0.01):g}u",
+                      "b": str(bends)}
+        cell, transform = canvas.device("rhigh", params, x, y)
+        first, second = canvas.shapes_of(cell, transform, "Metal1")[:2]
+
+        # ends moved aside where a drop would pass the other end
+        canvas.box("Metal1", first.left - 1.5, first.bottom, first.right, first.top)
+        self.pick(self.net(nets["a"], side), first.left - 1.25, first.center().y, channel, "Metal1")
+        if second.top < first.top + 1.0:
+            canvas.box("Metal1", second.left, second.bottom, second.right + 1.5, second.top)
+            self.pick(self.net(nets["b"], side), second.right + 1.25, second.center().y, channel, "Metal1")
+        else:
+            self.pick(self.net(nets["b"], side), second.center().x, second.center().y, channel, "Metal1")
 
     def capacitor(self, size, x, y, channel, nets, side):
         canvas = self.canvas
@@ -335,10 +346,13 @@ class Drawing:
                 levels.setdefault(net, []).append(y)
 
         # drops
+        wires = []
         for net, x, y, channel, side in self.picks:
             trunk = self.trunks[(channel, side, net)]
             width = 1.0 if net in WIDE else 0.6
-            canvas.box("Metal4", x - width / 2, min(side * y, trunk) - 0.5, x + width / 2, max(side * y, trunk) + 0.5)
+            wire = canvas.box("Metal4", x - width / 2, min(side * y, trunk) - 0.5, x + width / 2,
+                              max(side * y, trunk) + 0.5)
+            wires.append((net, wire))
             canvas.cuts("Via3", x - 0.5, trunk - 0.5, x + 0.5, trunk + 0.5)
 
         # joiners
@@ -346,9 +360,16 @@ class Drawing:
             x = joiner_x[net]
             width = 1.5 if net in WIDE else 1.0
             if len(ys) > 1:
-                canvas.box("Metal4", x - width / 2, min(ys) - 0.75, x + width / 2, max(ys) + 0.75)
+                wires.append((net, canvas.box("Metal4", x - width / 2, min(ys) - 0.75, x + width / 2, max(ys) + 0.75)))
                 for y in ys:
                     canvas.cuts("Via3", x - width / 2, y - 0.5, x + width / 2, y + 0.5)
+
+        # Metal4 of two nets closer than the wide-metal space
+        clashes = [f"{one} and {other} near ({a.center().x:.2f}, {a.center().y:.2f})"
+                   for index, (one, a) in enumerate(wires) for other, b in wires[index + 1:]
+                   if one != other and a.enlarged(0.3, 0.3).overlaps(b)]
+        if clashes:
+            raise RuntimeError("Metal4 drops of different nets meet: " + "; ".join(clashes[:10]))
 
         # ports on their trunks
         for net in PORTS:
