@@ -15,6 +15,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import kit  # noqa: E402
+from kit import snap  # noqa: E402
 
 CELL = "fathar_rectifier"
 
@@ -216,14 +217,19 @@ class Drawing:
         canvas.device("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, x, y)
         top = y + l
 
-        # bottom plate tab
-        canvas.box("Metal5", x + 9.0, top, x + 11.0, top + 2.6)
-        self.pick(self.net(nets["bottom"], side), x + 10.0, top + 1.9, channel, "Metal5")
+        if w < 12.0:
+            raise ValueError(f"cmim of {w:g} um is too narrow for its two tabs")
 
-        # top plate tab down to a Metal5 island
-        canvas.box("TopMetal1", x + 24.0, top - 1.0, x + 28.0, top + 5.5)
-        canvas.cuts("TopVia1", x + 24.5, top + 3.0, x + 27.5, top + 5.0)
-        self.pick(self.net(nets["top"], side), x + 26.0, top + 4.0, channel, "Metal5")
+        # bottom plate tab
+        bottom_x = snap(x + 0.27 * w)
+        canvas.box("Metal5", bottom_x - 1.0, top, bottom_x + 1.0, top + 2.6)
+        self.pick(self.net(nets["bottom"], side), bottom_x, top + 1.9, channel, "Metal5")
+
+        # top plate tab up to a Metal5 island
+        top_x = snap(x + 0.71 * w)
+        canvas.box("TopMetal1", top_x - 2.0, top - 1.0, top_x + 2.0, top + 5.5)
+        canvas.cuts("TopVia1", top_x - 1.5, top + 3.0, top_x + 1.5, top + 5.0)
+        self.pick(self.net(nets["top"], side), top_x, top + 4.0, channel, "Metal5")
 
     def devices(self, side):
         self.canvas.flip = side < 0
