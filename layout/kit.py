@@ -203,11 +203,13 @@ def snap(value, grid=0.005):
 class Terminals:
     """Strap boxes of a drawn transistor: gate and source on Metal1, drain on Metal2."""
 
-    def __init__(self, gate, source, drain, outline):
+    def __init__(self, gate, source, drain, outline, sources=(), drains=()):
         self.gate = gate
         self.source = source
         self.drain = drain
         self.outline = outline
+        self.sources = list(sources)      # x of each source strip
+        self.drains = list(drains)        # x of each drain strip
 
 
 def transistor(canvas, pcell, w, l, ng, x, y, strap=0.6):
@@ -250,4 +252,5 @@ def transistor(canvas, pcell, w, l, ng, x, y, strap=0.6):
     canvas.box("Metal2", drain_bus.left, drain_bus.bottom, drain_bus.right, drain_bus.top)
 
     outline = db.DBox(left, source_bus.bottom, right, drain_bus.top)
-    return Terminals(gate_bus, source_bus, drain_bus, outline)
+    return Terminals(gate_bus, source_bus, drain_bus, outline,
+                     [strip.center().x for strip in strips[0::2]], [strip.center().x for strip in strips[1::2]])

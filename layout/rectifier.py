@@ -115,6 +115,10 @@ CS_COLUMNS = 5
 CS_ROWS    = 3
 CS_BOTTOM  = 60.0
 
+# thick-oxide gate capacitors under each block (w, l, ng, count a side), gate on
+# VRECT, source, drain and body on VSS; None where C_S is MIM alone
+CS_GATES = None
+
 
 # ============================================================================
 # Drawing
@@ -154,10 +158,18 @@ class Drawing:
         gate_y = mos.gate.center().y
         canvas.box("Metal1", mos.gate.left - 1.5, mos.gate.bottom, mos.gate.left, mos.gate.top)
         self.pick(self.net(nets["g"], side), mos.gate.left - 0.95, gate_y, channel, "Metal1")
-        self.pick(self.net(nets["s"], side), mos.outline.left + 0.25 * span, mos.source.center().y,
-                  channel, "Metal1")
-        self.pick(self.net(nets["d"], side), mos.outline.left + 0.75 * span, mos.drain.center().y,
-                  channel, "Metal2")
+        if span >= 8.0:
+            # on a strip, so the pick's pads merge with it
+            source_x = min(mos.sources, key=lambda x: abs(x - mos.outline.left - 0.25 * span))
+            drain_x = min(mos.drains, key=lambda x: abs(x - mos.outline.left - 0.75 * span))
+        else:
+            # a narrow device has no room inside, so its buses reach out to the right
+            source_x = mos.outline.right + 1.5
+            drain_x = mos.outline.right + 3.7
+            canvas.box("Metal1", mos.source.right, mos.source.bottom, source_x, mos.source.top)
+            canvas.box("Metal2", mos.drain.right, mos.drain.bottom, drain_x, mos.drain.top)
+        self.pick(self.net(nets["s"], side), source_x, mos.source.center().y, channel, "Metal1")
+        self.pick(self.net(nets["d"], side), drain_x, mos.drain.center().y, channel, "Metal2")
 
         if part == "pmos":
             # n-well tie below the source bus
@@ -256,6 +268,11 @@ class Drawing:
         """Each unit's top plate leaves on the side of its pumped node, its bottom plate on the side of its pin."""
         canvas = self.canvas
         half = CP_UNIT / 2
+        # Metal5 bus of the pins, TopMetal1 bus of the pumped nodes, both outside the plates
+        plate_bus = (half + 1.9, half + 3.9)
+        pumped_bus = (half + 5.4, half + 8.4)
+        if CHANNELS["CP"] < pumped_bus[1] + 3.0:
+            raise ValueError("channel CP must lie above the C_P buses")
         sides = {"X": 1, "RFP": 1, "Y": -1, "RFN": -1}
         for index, (top, bottom) in enumerate(CP_UNITS):
             x = CP_LEFT + index * CP_PITCH
@@ -264,21 +281,21 @@ class Drawing:
             # bottom plate tabs up to the pin's Metal5 bus
             canvas.flip = sides[bottom] < 0
             for offset in (5.0, CP_UNIT - 15.0):
-                canvas.box("Metal5", x + offset, half, x + offset + 10.0, 35.5)
-            self.pick(bottom, x + 10.0, 34.5, "CP", "Metal5")
+                canvas.box("Metal5", x + offset, half, x + offset + 10.0, plate_bus[1])
+            self.pick(bottom, x + 10.0, sum(plate_bus) / 2, "CP", "Metal5")
 
             # top plate tab up to the pumped node's TopMetal1 bus
             canvas.flip = sides[top] < 0
-            canvas.box("TopMetal1", x + 20.0, half - 1.0, x + CP_UNIT - 20.0, 40.0)
+            canvas.box("TopMetal1", x + 20.0, half - 1.0, x + CP_UNIT - 20.0, pumped_bus[1])
             centre = x + half
-            canvas.box("Metal5", centre - 1.5, 37.5, centre + 1.5, 39.5)
-            canvas.cuts("TopVia1", centre - 1.5, 37.5, centre + 1.5, 39.5)
-            self.pick(top, centre, 38.5, "CP", "Metal5")
+            canvas.box("Metal5", centre - 1.5, pumped_bus[0] + 0.5, centre + 1.5, pumped_bus[1] - 0.5)
+            canvas.cuts("TopVia1", centre - 1.5, pumped_bus[0] + 0.5, centre + 1.5, pumped_bus[1] - 0.5)
+            self.pick(top, centre, sum(pumped_bus) / 2, "CP", "Metal5")
         canvas.flip = False
 
         # buses over the units that reach them
-        for net, layer, low, high, inset in (("RFP", "Metal5", 33.5, 35.5, 0.0), ("RFN", "Metal5", 33.5, 35.5, 0.0),
-                                             ("X", "TopMetal1", 37.0, 40.0, 20.0), ("Y", "TopMetal1", 37.0, 40.0, 20.0)):
+        for net, layer, (low, high), inset in (("RFP", "Metal5", plate_bus, 0.0), ("RFN", "Metal5", plate_bus, 0.0),
+                                               ("X", "TopMetal1", pumped_bus, 20.0), ("Y", "TopMetal1", pumped_bus, 20.0)):
             columns = [index for index, unit in enumerate(CP_UNITS) if net in unit]
             if not columns:
                 continue
@@ -323,7 +340,37 @@ class Drawing:
                 for tab in (x + 10.0, x + CS_UNIT - 10.0):
                     canvas.box("Metal5", tab - 1.5, CS_BOTTOM - 6.0, tab + 1.5, CS_BOTTOM)
                     self.pick("VSS", tab, CS_BOTTOM - 5.0, "S", "Metal5")
+
+            if CS_GATES:
+                self.gate_capacitors(left, width, height)
         canvas.flip = False
+
+    def gate_capacitors(self, left, width, height):
+        """Rows of thick-oxide gates under a C_S block, tied up to its VSS plane."""
+        canvas = self.canvas
+        w, l, ng, count = CS_GATES
+        span = ng * (l + 0.38) + 0.16
+        pitch_x, pitch_y = span + 6.0, w / ng + 6.0
+        per_row = int((width - 4.0) // pitch_x)
+        rows = -(-count // per_row)
+        if per_row < 1 or rows * pitch_y > height:
+            raise ValueError(f"{count} gate capacitors of {span:.1f} um do not fit under the C_S block")
+        for index in range(count):
+            x = left + 4.0 + (index % per_row) * pitch_x
+            y = CS_BOTTOM + 3.0 + (index // per_row) * pitch_y
+            mos = kit.transistor(canvas, "nmosHV", w, l, ng, x, y)
+            canvas.device("ptap1", {"w": "0.78u", "l": f"{w / ng:g}u"}, x - 3.0, y)
+
+            # gate to VRECT from the left end of its bus
+            canvas.box("Metal1", mos.gate.left - 1.5, mos.gate.bottom, mos.gate.left, mos.gate.top)
+            self.pick("VRECT", mos.gate.left - 0.95, mos.gate.center().y, "S", "Metal1")
+
+            # source, drain and tie straight up to the plane
+            for fraction in (0.2, 0.5, 0.8):
+                at = mos.outline.left + fraction * (mos.outline.right - mos.outline.left)
+                canvas.stack("Metal1", "Metal5", at - 0.5, mos.source.bottom, at + 0.5, mos.source.top)
+                canvas.stack("Metal2", "Metal5", at - 0.5, mos.drain.bottom, at + 0.5, mos.drain.top)
+            canvas.stack("Metal1", "Metal5", x - 2.9, y + w / ng - 1.0, x - 1.9, y + w / ng)
 
     # trunks, drops and joiners
 
