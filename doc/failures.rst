@@ -246,7 +246,7 @@ kit's MOS model is not consistent across that split at 915 MHz: an NMOS gate of
 200 um driven with 0.3 V peak takes 7.4 uW as one device with ng=20 and 2.8 uW
 as twenty single fingers. The core bench read 65.3% on Magic's netlist against
 43.1% on the schematic (tt), and took 10 CPU-min. The fingers of each device are
-now joined into one device with ng before the benches run, which reads 45.0%
+now joined into one device with ng before the benches run, which reads 45.1%
 (tt) in about 45 CPU-s.
 
 6.4 Total MIM area above the kit's recommendation

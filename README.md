@@ -130,7 +130,7 @@ netlist.
 
 | Corner | Efficiency | VRECT | Change over the last window | Status |
 |---|---|---|---|---|
-| tt | 45.0% | 1.051 V | 0.42 mV | met |
+| tt | 45.1% | 1.053 V | 0.41 mV | met |
 | fast_hot | 38.9% | 1.078 V | 0.03 mV | met |
 | slow_cold | | 0.847 V, falling | -8.5 mV | no settled point |
 
