@@ -352,9 +352,14 @@ class Drawing:
         span = ng * (l + 0.38) + 0.16
         pitch_x, pitch_y = span + 6.0, w / ng + 6.0
         per_row = int((width - 4.0) // pitch_x)
+        if per_row < 1:
+            raise ValueError(f"gate capacitors of {span:.1f} um are wider than the C_S block")
         rows = -(-count // per_row)
-        if per_row < 1 or rows * pitch_y > height:
-            raise ValueError(f"{count} gate capacitors of {span:.1f} um do not fit under the C_S block")
+
+        # rows beyond the MIM block stay under a Metal5 plane of their own on VSS
+        top = CS_BOTTOM + 3.0 + rows * pitch_y
+        if top > CS_BOTTOM + height:
+            canvas.box("Metal5", left - 0.6, CS_BOTTOM + height, left + width + 0.6, top + 0.6)
         for index in range(count):
             x = left + 4.0 + (index % per_row) * pitch_x
             y = CS_BOTTOM + 3.0 + (index // per_row) * pitch_y
