@@ -128,7 +128,7 @@ class Drawing:
     def __init__(self, canvas):
         self.canvas = canvas
         self.picks = []           # (net, x, y, channel, side) with the terminal's stack up to Metal4
-        self.trunks = {}          # (channel, side) -> {net: y}
+        self.trunks = {}          # (channel, side, net) -> y of its trunk
 
     # nets of one side
 
