@@ -254,5 +254,6 @@ now joined into one device with ng before the benches run, which reads 45.1%
 
 The core holds 209349 um2 of MIM (C_S 166686, C_P 32004, gate capacitors
 10658), above the 174800 um2 per chip that the kit's DRC recommends (MIM.gR).
-C_S at 250 pF can't be built from cap_cmim alone within that figure. This
-failure is not fixed yet.
+C_S at 250 pF can't be built from cap_cmim alone within that figure. C_S is
+now 83 pF of MIM and 168 pF of thick-oxide gate in units placed under the MIM
+blocks, and the core holds 161144 um2 of MIM.

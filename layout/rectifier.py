@@ -47,49 +47,58 @@ WIDE = {"RFP", "RFN", "X", "Y", "VD1", "VRECT", "VSS"}
 #   ptap         size (w, l)       nets t
 
 DEVICES = [
-    # stage 1 and 2 NMOS, bias replica
-    (("MN1P", "MN1N"), "nmos", (200, 0.45, 20),   0.0,  6.0, "N", dict(d="RFP", g="GN1P", s="VSS")),
-    (("MN2X", "MN2Y"), "nmos", (400, 0.45, 40),  22.0,  6.0, "N", dict(d="X", g="GN2X", s="VD1")),
-    (("MB1", None),    "nmos", (200, 0.45, 20),  62.0,  6.0, "N", dict(d="BN1", g="BN1", s="VSS")),
-    (("TN1P", "TN1N"), "ptap", (0.78, 10),       -3.0,  6.0, "N", dict(t="VSS")),
-    (("TN2X", "TN2Y"), "ptap", (0.78, 10),       19.0,  6.0, "N", dict(t="VSS")),
-    (("TB1", None),    "ptap", (0.78, 10),       59.0,  6.0, "N", dict(t="VSS")),
+    # stage 1 and 2 NMOS, bias replicas; stage 2 in the isolated p-well
+    (("MN1P", "MN1N"), "nmos", (270, 0.45, 18),       0.0,   6.0, "N", dict(d="RFP", g="GN1P", s="VSS")),
+    (("TN1P", "TN1N"), "ptap", (0.78, 15),           -3.0,   6.0, "N", dict(t="VSS")),
+    (("MRN1", None),   "nmos", (160, 0.45, 16),      24.0,   6.0, "N", dict(d="BN1", g="BN1", s="VSS")),
+    (("TRN1", None),   "ptap", (0.78, 10),           21.0,   6.0, "N", dict(t="VSS")),
+    (("MN2X", "MN2Y"), "nmos_iso", (540, 0.45, 36),  50.0,   6.0, "N",
+     dict(d="X", g="GN2X", s="VD1", b="VD1", nw="VRECT")),
+    (("MRN2", None),   "nmos_iso", (160, 0.45, 16),  97.0,   6.0, "N",
+     dict(d="BN2", g="BN2", s="VD1", b="VD1", nw="VRECT")),
 
-    # stage 1 and 2 PMOS, bias replica
-    (("MP1P", "MP1N"), "pmos", (300, 0.40, 30),   0.0, 44.0, "P", dict(d="RFP", g="GP1P", s="VD1", b="VD1")),
-    (("MP2X", "MP2Y"), "pmos", (300, 0.40, 30),  30.0, 44.0, "P", dict(d="X", g="GP2X", s="VRECT", b="VRECT")),
-    (("MB2", None),    "pmos", (300, 0.40, 30),  60.0, 44.0, "P", dict(d="BP2", g="BP2", s="VRECT", b="VRECT")),
+    # stage 1 and 2 PMOS, bias replicas
+    (("MP1P", "MP1N"), "pmos", (405, 0.40, 27),       0.0,  56.0, "P", dict(d="RFP", g="GP1P", s="VD1", b="VD1")),
+    (("MP2X", "MP2Y"), "pmos", (405, 0.40, 27),      30.0,  56.0, "P", dict(d="X", g="GP2X", s="VRECT", b="VRECT")),
+    (("MRP1", None),   "pmos", (48, 0.40, 4),        60.0,  56.0, "P", dict(d="BP1", g="BP1", s="VD1", b="VD1")),
+    (("MRP2", None),   "pmos", (48, 0.40, 4),        74.0,  56.0, "P", dict(d="BP2", g="BP2", s="VRECT", b="VRECT")),
 
-    # bias resistors, beside the transistor rows
-    (("RB1", None),    "rhigh", (0.5, 36.76),   -18.0,  6.0, "P", dict(a="VD1", b="BN1")),
-    (("RB2", None),    "rhigh", (0.5, 36.76),   -13.0,  6.0, "P", dict(a="BP2", b="VD1")),
-
-    # gate bleeds
-    (("RG1", "RG2"),   "rhigh", (0.5, 7.35),      0.0, 84.0, "R", dict(a="GN1P", b="BN1")),
-    (("RG3", "RG4"),   "rhigh", (0.5, 7.35),      4.0, 84.0, "R", dict(a="GP1P", b="VSS")),
-    (("RG5", "RG6"),   "rhigh", (0.5, 7.35),      8.0, 84.0, "R", dict(a="GN2X", b="VRECT")),
-    (("RG7", "RG8"),   "rhigh", (0.5, 7.35),     12.0, 84.0, "R", dict(a="GP2X", b="BP2")),
+    # gate bleeds and replica feeds
+    (("RG1", "RG2"),   "rhigh", (0.5, 7.35),          0.0, 100.0, "R", dict(a="GN1P", b="BN1")),
+    (("RG3", "RG4"),   "rhigh", (0.5, 7.35),          4.0, 100.0, "R", dict(a="GP1P", b="BP1")),
+    (("RG5", "RG6"),   "rhigh", (0.5, 7.35),          8.0, 100.0, "R", dict(a="GN2X", b="BN2")),
+    (("RG7", "RG8"),   "rhigh", (0.5, 7.35),         12.0, 100.0, "R", dict(a="GP2X", b="BP2")),
+    (("RRN1", None),   "rhigh", (0.5, 184, 5),       20.0, 100.0, "R", dict(a="VRECT", b="BN1")),
+    (("RRP1", None),   "rhigh", (0.5, 28),           32.0, 100.0, "R", dict(a="BP1", b="VSS")),
+    (("RRN2", None),   "rhigh", (0.5, 46, 1),        38.0, 100.0, "R", dict(a="VRECT", b="BN2")),
+    (("RRP2", None),   "rhigh", (0.5, 138, 4),       46.0, 100.0, "R", dict(a="BP2", b="VSS")),
 
     # gate coupling capacitors
-    (("CG1", "CG2"),   "cmim", (36.5, 36.5),      0.0, 122.0, "C", dict(top="GN1P", bottom="Y")),
-    (("CG3", "CG4"),   "cmim", (36.5, 36.5),     44.0, 122.0, "C", dict(top="GP1P", bottom="RFN")),
-    (("CG5", "CG6"),   "cmim", (36.5, 36.5),     88.0, 122.0, "C", dict(top="GN2X", bottom="Y")),
-    (("CG7", "CG8"),   "cmim", (36.5, 36.5),    132.0, 122.0, "C", dict(top="GP2X", bottom="RFN")),
+    (("CG1", "CG2"),   "cmim", (42.4, 42.4),          0.0, 162.0, "C", dict(top="GN1P", bottom="RFN")),
+    (("CG3", "CG4"),   "cmim", (42.4, 42.4),         48.0, 162.0, "C", dict(top="GP1P", bottom="RFN")),
+    (("CG5", "CG6"),   "cmim", (42.4, 42.4),         96.0, 162.0, "C", dict(top="GN2X", bottom="Y")),
+    (("CG7", "CG8"),   "cmim", (42.4, 42.4),        144.0, 162.0, "C", dict(top="GP2X", bottom="RFN")),
+
+    # bias decoupling
+    (("CDN2", None),   "cmim", (51.6, 51.6),          0.0, 230.0, "D", dict(top="BN2", bottom="VD1")),
+    (("CDP2", None),   "cmim", (51.6, 51.6),         58.0, 230.0, "D", dict(top="VRECT", bottom="BP2")),
+    (("CDN1", None),   "cmim", (18.3, 18.3),        116.0, 230.0, "D", dict(top="BN1", bottom="VSS")),
+    (("CDP1", None),   "cmim", (18.3, 18.3),        142.0, 230.0, "D", dict(top="BP1", bottom="VSS")),
 ]
 
 # lowest trunk of each channel, RFP side
-CHANNELS = {"N": 20.0, "P": 58.0, "R": 95.0, "C": 166.0, "CP": 44.0, "S": 49.5}
+CHANNELS = {"N": 28.0, "P": 76.0, "R": 134.0, "C": 212.0, "D": 289.0, "CP": 52.0, "S": 58.0}
 TRUNK_PITCH = 2.5
 
 # x span of the trunks and of the joiner field
 CORE_LEFT  = -25.0
-JOIN_LEFT  = 180.0
+JOIN_LEFT  = 196.0
 
 # ----------------------------------------------------------------------------
 # Pump capacitors C_P, one common-centroid row across the axis
 # ----------------------------------------------------------------------------
 # top plate and bottom plate of each unit, left to right; C_P of X and of Y
-# have four units each, and both centroids fall on the middle of the row
+# have eight units each, and both centroids fall on the middle of the row
 CP_UNITS = [
     ("X", "RFP"),
     ("Y", "RFN"),
@@ -99,25 +108,32 @@ CP_UNITS = [
     ("X", "RFP"),
     ("X", "RFP"),
     ("Y", "RFN"),
+    ("Y", "RFN"),
+    ("X", "RFP"),
+    ("X", "RFP"),
+    ("Y", "RFN"),
+    ("X", "RFP"),
+    ("Y", "RFN"),
+    ("Y", "RFN"),
+    ("X", "RFP"),
 ]
-CP_UNIT  = 63.25          # 4 x 63.25^2 um2 = one 126.5 um square
-CP_PITCH = 68.0
-CP_LEFT  = 232.0
+CP_UNIT  = 73.0
+CP_PITCH = 77.5
+CP_LEFT  = 250.0
 
 # ----------------------------------------------------------------------------
 # Storage capacitor C_S, one block above and its mirror below
 # ----------------------------------------------------------------------------
-# ten 25 pF units of 129.1 um square, drawn as three MIMs each (MIM.g),
-# beside the core over the C_P row
-CS_UNIT    = 74.54
+# ten MIM units, five a side, over the middle of the C_P row
+CS_UNIT    = 74.5
 CS_PITCH   = 78.5
 CS_COLUMNS = 5
-CS_ROWS    = 3
-CS_BOTTOM  = 60.0
+CS_ROWS    = 1
+CS_BOTTOM  = 68.0
 
-# thick-oxide gate capacitors under each block (w, l, ng, count a side), gate on
-# VRECT, source, drain and body on VSS; None where C_S is MIM alone
-CS_GATES = None
+# thick-oxide gate capacitors under each block (w, l, ng, count on the RFP side
+# and on the RFN side), gate on VRECT, source, drain and body on VSS
+CS_GATES = (60, 20, 6, (18, 17))
 
 
 # ============================================================================
@@ -310,7 +326,8 @@ class Drawing:
     def storage_capacitor(self):
         canvas = self.canvas
         width = CS_COLUMNS * CS_PITCH - (CS_PITCH - CS_UNIT)
-        left = CP_LEFT
+        row = len(CP_UNITS) * CP_PITCH - (CP_PITCH - CP_UNIT)
+        left = snap(CP_LEFT + (row - width) / 2)
         height = CS_ROWS * CS_PITCH - (CS_PITCH - CS_UNIT)
         for side in (1, -1):
             canvas.flip = side < 0
@@ -342,15 +359,15 @@ class Drawing:
                     self.pick("VSS", tab, CS_BOTTOM - 5.0, "S", "Metal5")
 
             if CS_GATES:
-                self.gate_capacitors(left, width, height)
+                self.gate_capacitors(left, width, height, CS_GATES[3][0 if side > 0 else 1])
         canvas.flip = False
 
-    def gate_capacitors(self, left, width, height):
+    def gate_capacitors(self, left, width, height, count):
         """Rows of thick-oxide gates under a C_S block, tied up to its VSS plane."""
         canvas = self.canvas
-        w, l, ng, count = CS_GATES
+        w, l, ng = CS_GATES[:3]
         span = ng * (l + 0.38) + 0.16
-        pitch_x, pitch_y = span + 6.0, w / ng + 6.0
+        pitch_x, pitch_y = span + 5.0, w / ng + 6.0
         per_row = int((width - 4.0) // pitch_x)
         if per_row < 1:
             raise ValueError(f"gate capacitors of {span:.1f} um are wider than the C_S block")
@@ -394,12 +411,13 @@ class Drawing:
         join_right = JOIN_LEFT + len(joiner_nets) * TRUNK_PITCH
         spans = {"CP": (JOIN_LEFT - 1.0, right), "S": (JOIN_LEFT - 1.0, right)}
         levels = {}
+        trunks = []
         for (channel, side), nets in nets_in.items():
             left, end = spans.get(channel, (CORE_LEFT, join_right))
             for index, net in enumerate(nets):
                 y = side * (CHANNELS[channel] + index * TRUNK_PITCH)
                 width = 1.5 if net in WIDE else 1.0
-                canvas.box("Metal3", left, y - width / 2, end, y + width / 2)
+                trunks.append((net, canvas.box("Metal3", left, y - width / 2, end, y + width / 2)))
                 self.trunks[(channel, side, net)] = y
                 levels.setdefault(net, []).append(y)
 
@@ -422,12 +440,13 @@ class Drawing:
                 for y in ys:
                     canvas.cuts("Via3", x - width / 2, y - 0.5, x + width / 2, y + 0.5)
 
-        # Metal4 of two nets closer than the wide-metal space
-        clashes = [f"{one} and {other} near ({a.center().x:.2f}, {a.center().y:.2f})"
-                   for index, (one, a) in enumerate(wires) for other, b in wires[index + 1:]
-                   if one != other and a.enlarged(0.3, 0.3).overlaps(b)]
-        if clashes:
-            raise RuntimeError("Metal4 drops of different nets meet: " + "; ".join(clashes[:10]))
+        # Metal3 trunks or Metal4 wires of two nets closer than the wide-metal space
+        for layer, shapes in (("Metal3", trunks), ("Metal4", wires)):
+            clashes = [f"{one} and {other} near ({a.center().x:.2f}, {a.center().y:.2f})"
+                       for index, (one, a) in enumerate(shapes) for other, b in shapes[index + 1:]
+                       if one != other and a.enlarged(0.3, 0.3).overlaps(b)]
+            if clashes:
+                raise RuntimeError(f"{layer} wires of different nets meet: " + "; ".join(clashes[:10]))
 
         # ports on their trunks
         for net in PORTS:
