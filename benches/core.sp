@@ -38,28 +38,30 @@ let period = 1.0929e-9
 let target = 0.7
 let vhold = 1.04
 let source = 0.105
-let rout = 1500
+let rout = 300
 let surplus_last = 0
 let vhold_last = 0
 let settled = 0
-let tnext = 300 * period
+let tnext = 3000 * period
 
 * ----------------------------------------------------------------------------
 * Settled point
 * ----------------------------------------------------------------------------
-* VRECT is held through 20 Ohm. After 300 cycles for the bias nodes, each
-* trial of 40 cycles reads the surplus current over its last 30 and the pin
-* amplitude, and the source scales to the pin amplitude. Only a trial with
-* the pins within 1% moves VRECT, because the surplus follows the amplitude
-* more steeply than VRECT. VRECT then moves by 0.7 of the surplus times the
-* output resistance, taken from the secant between such trials and kept
-* within 0.5 to 10 kOhm, since slow bias nodes make single readings noisy.
+* VRECT is held through 20 Ohm. After 3000 cycles for the bias nodes, whose
+* feeds of up to 500 kOhm behind the gate capacitors settle over thousands of
+* cycles, each trial of 40 cycles reads the surplus current over its last 30
+* and the pin amplitude, and the source scales to the pin amplitude. Only a
+* trial with the pins within 1% moves VRECT, because the surplus follows the
+* amplitude more steeply than VRECT. VRECT then moves by 0.7 of the surplus
+* times the output resistance, taken from the secant between such trials and
+* kept within 0.1 to 10 kOhm, since slow bias nodes make single readings noisy.
 delete all
 stop when time > $&tnext
 tran 10p 1 0 20p
 let trial = 0
 let moves = 0
-while trial < 20
+let calm = 0
+while trial < 24
   let tstart = tnext + 10 * period
   let tnext = tnext + 40 * period
   delete all
@@ -85,14 +87,24 @@ while trial < 20
       if rout > 10000
         let rout = 10000
       end
-      if rout < 500
-        let rout = 500
+      if rout < 100
+        let rout = 100
       end
     end
+    * a calm reading is taken again in place before it counts, because the
+    * bias nodes lag a move of VRECT and one reading can pass by chance
     if abs(surplus) * rout < 1e-3
-      let settled = 1
-      break
+      let calm = calm + 1
+      if calm > 1
+        let settled = 1
+        break
+      end
+      let source = source * target / pins
+      alter vamplitude dc = $&source
+      let trial = trial + 1
+      continue
     end
+    let calm = 0
     let surplus_last = surplus
     let vhold_last = vhold
     let step = 0.7 * surplus * rout
