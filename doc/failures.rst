@@ -257,3 +257,17 @@ The core holds 209349 um2 of MIM (C_S 166686, C_P 32004, gate capacitors
 C_S at 250 pF can't be built from cap_cmim alone within that figure. C_S is
 now 83 pF of MIM and 168 pF of thick-oxide gate in units placed under the MIM
 blocks, and the core holds 161144 um2 of MIM.
+
+6.5 Core bench short of a settled point at slow_cold
+----------------------------------------------------
+
+With the replica-biased design the core's output resistance fell to about
+0.2 kOhm, and its bias nodes, fed through up to 500 kOhm behind the gate
+capacitors, settle over thousands of carrier cycles. The held-VRECT search at
+slow_cold was tried four ways, and the free run that follows each still moved
+more than the 1 mV a window that the bench accepts. A rest of 1000 cycles and an
+output resistance kept above 0.5 kOhm made the search swing by 50 mV (4.2 mV a
+window). Letting the resistance fall to 0.1 kOhm ended the search on one calm
+reading (5.0 mV). Taking a calm reading twice left 2.5 mV, and a rest of 3000
+cycles left 1.1 mV at VRECT 1.153 V, where the efficiency reads 36.2%. This
+failure is not fixed yet.

@@ -114,10 +114,11 @@ release run printed but the bench had refused on a gmin-stepping warning. Every 
 ### 2.1 Drawn rectifier core
 
 The rectifier core is drawn by `layout/rectifier.py` with the kit's PCells (figure
-`doc/rectifier_layout.png`). The two stages are mirrored about the RFP/RFN axis,
-C_P is one common-centroid row of eight 63.25 um MIM units, and C_S is thirty 74.54 um
-MIM units in two blocks mirrored about the same axis, because the kit allows at most
-5625 um2 for one MIM device. The cell measures 801 x 584 um (468010 um2).
+`doc/rectifier_layout.png`). The two stages are mirrored about the RFP/RFN axis, and
+the stage-2 NMOS and their replica sit in the kit's isolated p-well. C_P is one
+common-centroid row of sixteen 73 um MIM units across the axis, and C_S is ten 74.5 um
+MIM units in two blocks mirrored about the same axis, with the 35 thick-oxide gate
+units of C_S under them. The cell measures 1515 x 530 um (802950 um2).
 
 `signoff/rectifier.toml` holds the core alone to its locked row on Magic's netlist
 with the fingers of each transistor joined into one device (`layout/merge.py`), since
@@ -125,18 +126,18 @@ the kit's MOS model loses less gate power at 915 MHz when a device is written fi
 finger. The core bench (`benches/core.sp`) drives the pins through the antenna fixture
 and the tuning cell at 700 mV with 100 uA of load, and prints the efficiency only where
 VRECT moves by less than 1 mV between the last two 50-cycle windows. The figures below
-come from `signoff run signoff/rectifier.toml --only spec` on the extracted
-netlist.
+come from `signoff sim` on the extracted netlist.
 
 | Corner | Efficiency | VRECT | Change over the last window | Status |
 |---|---|---|---|---|
-| tt | 45.1% | 1.053 V | 0.41 mV | met |
-| fast_hot | 38.9% | 1.078 V | 0.03 mV | met |
-| slow_cold | | 0.847 V, falling | -8.5 mV | no settled point |
+| tt | 34.6% | 1.156 V | 0.35 mV | met |
+| fast_hot | 32.7% | 1.138 V | -0.12 mV | met |
+| slow_cold | | 1.153 V, rising | 1.10 mV | no settled point |
 
-At slow_cold the core delivers less than 100 uA at 700 mV, so VRECT does not settle.
-LVS matches, and DRC reports only MIM.gR, the kit's recommended limit of 174800 um2 of
-MIM per chip, against the 209349 um2 that the core holds. Both are in `signoff/pending`.
+At slow_cold the bias nodes settle over thousands of carrier cycles, and VRECT still
+moves 1.1 mV a window after the search (the efficiency there reads 36.2%).
+
+LVS matches and DRC reports no violation (`signoff run --only drc,lvs`).
 
 ## 3. Use
 
