@@ -35,6 +35,10 @@ METERED = ("Xreference", "Xregulator", "Xreset", "Xlimiter")
 # Meters of the blocks whose current is delivered power, the limiter's being a loss
 SUPPLIED = tuple(f"i(vmeter_{name.lower()})" for name in METERED if name != "Xlimiter")
 
+# Nodes of the benches' own sources and meters, which a handed-over state leaves to the operating point
+BENCH_NODES = re.compile(r"(sourcep|sourcen|middle|antennap|antennan|lossp|lossn|pinp|pinn|amplitude|carrier|hold|"
+                         r"trimbit\d|trimsource\d|pdlevel|pdhigh|pdsource|vrect_x\w+)$")
+
 # Search bench instances, read first in both decks as in netlist/fathar.spice
 RECTIFIER_PART = ("Xtuning", "Xrectifier", "Xlimiter")
 
@@ -147,37 +151,48 @@ def trim_inputs(code=8):
                      f"Rtrim{bit} trimsource{bit} TRIM{bit} 1k" for bit in (3, 2, 1, 0)) + "\n"
 
 
-def fixture(switch_on):
-    """Carrier source and antenna up to the pins."""
+def fixture(switch_on, handed=None):
+    """Carrier source and antenna up to the pins.
+
+    With handed (the carrier's time at the handed-over state), the carrier runs from the start with that phase,
+    and the source resistors are open for the operating point, so that the antenna holds no current while the
+    handed-over node voltages are imposed, as at the zero crossing of its current where the state was taken."""
+    if handed is None:
+        gate = f"pwl(0 0 {switch_on!r} 0 {switch_on + 1e-11!r} 1)"
+        phase, resistors = "time", ("Rsourcep sourcep antennap 0.86", "Rsourcen sourcen antennan 0.86")
+    else:
+        gate, phase = "1", f"(time+{handed!r})"
+        resistors = tuple(f"B{name} {plus} {minus} I=v({plus},{minus})/(time > 1e-12 ? 0.86 : 1e12)"
+                          for name, plus, minus in (("switchp", "sourcep", "antennap"), ("switchn", "sourcen", "antennan")))
     return f"""* source amplitude control, volts of source peak
 * The carrier is gated on at a zero crossing by a PWL edge, whose breakpoint
 * resets the time step that the slow settling before it has let grow.
 Vamplitude amplitude 0 0
-Vcarrier carrier 0 pwl(0 0 {switch_on!r} 0 {switch_on + 1e-11!r} 1)
-Bsourcep sourcep middle V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
-Bsourcen middle sourcen V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*time)
+Vcarrier carrier 0 {gate}
+Bsourcep sourcep middle V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*{phase})
+Bsourcen middle sourcen V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*{phase})
 Rmiddle middle 0 100meg
 
 * antenna: 1.72 Ohm source, 6.0 nH with 1.72 Ohm loss, split about the midpoint
-Rsourcep sourcep antennap 0.86
+{resistors[0]}
 Lantennap antennap lossp 3n
 Rlossp lossp pinp 0.86
 Vpinp pinp RFP 0
-Rsourcen sourcen antennan 0.86
+{resistors[1]}
 Lantennan antennan lossn 3n
 Rlossn lossn pinn 0.86
 Vpinn pinn RFN 0
 """
 
 
-def deck(corner, load_ohms):
+def deck(corner, load_ohms, handed=None):
     """Macro, antenna fixture, VRECT hold, load and pin drivers."""
     return f"""* fathar carrier bench
 .include "{corner.header}"
 .include "{corner.netlist}"
 .options method=gear reltol=1e-4
 
-{fixture(SWITCH_ON)}
+{fixture(SWITCH_ON, handed)}
 {top_instances()}
 
 * VRECT held through the bench resistor, opened for free runs
@@ -237,6 +252,8 @@ class Settled:
     slope: float
     output: float
     trials: int
+    state: dict = None
+    handed: float = None
 
 
 # ----------------------------------------------------------------------------
@@ -276,12 +293,14 @@ class Rectifier(Bench):
 
     def __init__(self, corner):
         super().__init__(corner, rectifier_deck(corner), "search")
+        self.nodes = node_names(self)
 
     def start(self, vrect, source):
         self.command("destroy all")
         self.command(f"alter vhold dc={vrect}")
         self.command("alter vamplitude dc=0")
-        self.command("save time v(rfp) v(rfn) v(vrect) i(vhold) i(vmeter_xlimiter)")
+        self.command("save time v(rfp) v(rfn) v(vrect) i(vhold) i(vmeter_xlimiter) lantennap#branch "
+                     + " ".join(f"v({node})" for node in self.nodes))
         self.command("delete all")
         self.command(f"alter vamplitude dc={source}")
         self.now = RECTIFIER_SWITCH_ON
@@ -293,8 +312,8 @@ class Rectifier(Bench):
         the pin amplitude.
 
         Each trial continues from the last one's full state. The root comes from a straight line through the
-        latest trials, so that one noisy reading can't throw the search, and once the trials straddle the root
-        they are made twice as long, so that slow bias nodes average out. The search aims at half the accepted
+        latest trials, so that one noisy reading can't throw the search, and each time the trials straddle the root
+        they are made twice as long, up to 160 cycles, so that slow bias nodes average out. The search aims at half the accepted
         errors, so that the macro's final run keeps a margin.
         """
         vrect, source, amplitude = point.vrect, point.source or point.amplitude / 7.3, point.amplitude
@@ -317,13 +336,14 @@ class Rectifier(Bench):
             slope = _slope(history[-5:])
             settled = Settled(level, source, abs(surplus / slope), abs(measured / amplitude - 1), slope, held + limiter, trial + 1)
             if settled.amplitude_error <= 0.005 and settled.settle_error <= 0.5e-3:
-                return settled
+                return self.hand_over(settled)
             if len(history) > 1 and history[-2][1] * surplus < 0:
-                cycles = min(2 * cycles, 80)
-            # steps grow while the surplus keeps its sign, for a flat stretch where the slope says little
+                cycles = min(2 * cycles, 160)
+            # Steps double once while the surplus keeps its sign, for a flat stretch where the slope says little,
+            # and stay within 30 mV, because the bias nodes need microseconds to recover from a larger one.
             same = next((count for count, entry in enumerate(reversed(history)) if entry[1] * surplus <= 0), len(history))
-            step = -surplus / slope * 2 ** max(same - 2, 0)
-            target = level + float(np.clip(step, -0.08, 0.08))
+            step = -surplus / slope * 2 ** min(max(same - 2, 0), 1)
+            target = level + float(np.clip(step, -0.03, 0.03))
             # Once the latest four trials bracket the root, the next one stays inside the bracket, because a
             # reading taken soon after a large step can be off by tens of microamperes. Older trials are left out,
             # since the bias nodes keep settling over hundreds of cycles at one VRECT.
@@ -339,6 +359,22 @@ class Rectifier(Bench):
                 self.command(f"alter vhold dc={vrect}")
                 self.command(f"alter vamplitude dc={source}")
         self.session.note(f"no settled point after {trials} trials; the last one is kept")
+        return self.hand_over(settled)
+
+    def hand_over(self, settled):
+        """The node voltages at the antenna current's last rising zero crossing, and the carrier's time there, for
+        the macro's final run to start from."""
+        time, current = self.vector("time"), self.vector("lantennap#branch")
+        crossings = np.flatnonzero((current[:-1] < 0) & (current[1:] >= 0))
+        if not crossings.size or time[crossings[-1]] < time[-1] - 2 * PERIOD:
+            raise BenchError("the antenna current has no zero crossing in the last two cycles")
+        index = crossings[-1]
+        share = -current[index] / (current[index + 1] - current[index])
+        settled.handed = float(time[index] + share * (time[index + 1] - time[index]))
+        settled.state = {}
+        for node in self.nodes:
+            values = self.vector(f"v({node})")
+            settled.state[node] = float(values[index] + share * (values[index + 1] - values[index]))
         return settled
 
 
@@ -360,6 +396,35 @@ class Rectifier(Bench):
             source *= amplitude / measured
             self.command(f"alter vamplitude dc={source}")
         return source, measured
+
+
+def node_names(bench):
+    """The deck's node voltages that a handed-over state can impose: every node but the compact models' own,
+    whose names the .ic line does not take, and the bench's sources and meters."""
+    bench.command("save all")
+    bench.command(f"tran {STEP!r} {10 * STEP!r}")
+    nodes = [name for name in bench.session.names()
+             if name != "time" and "#" not in name and not BENCH_NODES.match(name)]
+    bench.command("destroy all")
+    if not nodes:
+        raise BenchError("the deck shows no node voltages")
+    return nodes
+
+
+def _final_run(corner, text, saved, held, free):
+    bench = Bench(corner, text, "final")
+    bench.command("save " + " ".join(saved))
+    bench.now = held * PERIOD
+    bench.command(f"stop when time > {bench.now!r}")
+    bench.command(f"tran {STEP!r} {(held + free) * PERIOD!r} 0 {TMAX!r}")
+    time = bench.vector("time")
+    if time[-1] < bench.now - PERIOD:
+        raise BenchError(f"the final run stopped at {time[-1]:.4g} s")
+    start, stop = measure.window(time, FREQUENCY, held // 2)
+    surplus = measure.mean(time, bench.vector("i(vhold)"), start, stop)
+    bench.command("alter rhold 1e12")
+    bench.run_cycles(free)
+    return {name: bench.vector(name) for name in saved}, surplus
 
 
 def _on_rectifier(corner, method, arguments):
@@ -469,8 +534,8 @@ class Receiver(Bench):
     # Carrier
     # ------------------------------------------------------------------------
 
-    def start(self, vrect, source, load_ohms):
-        """Blocks settled with the carrier off and VRECT held, then the carrier switched on at a zero crossing."""
+    def rest_state(self, vrect, load_ohms):
+        """Node voltages of the macro settled with the carrier off, PD released and VRECT held at vrect."""
         self.command("destroy all")
         self.command(f"alter vhold dc={vrect}")
         self.command("alter rhold 20")
@@ -478,31 +543,44 @@ class Receiver(Bench):
         self.command("alter vamplitude dc=0")
         self.command("alter vpdhigh dc=1")
         self.set_trim(self.code)
-        saved = ["time", "v(rfp)", "v(rfn)", "i(vpinp)", "i(vpinn)", "v(vrect)", "v(vreg)", "v(vref)", "v(pg)", "i(vhold)",
-                 *(f"i(vmeter_{name.lower()})" for name in METERED)]
-        self.command("save " + " ".join(saved))
-        self.saved = saved
+        self.command("save all")
         self.command("delete all")
-        self.command(f"alter vamplitude dc={source}")
-        self.now = SWITCH_ON
-        self.command(f"stop when time > {self.now!r}")
-        self.command(f"tran {STEP!r} 1 0 {TMAX!r}")
+        self.command(f"tran 20n {SWITCH_ON!r} 0 20n")
+        time = self.vector("time")
+        if abs(time[-1] - SWITCH_ON) > 25e-9:
+            raise BenchError(f"the carrier-off run stopped at {time[-1]:.4g} s")
+        return {name: float(self.vector(name)[-1]) for name in self.session.names()
+                if name != "time" and "#" not in name and not BENCH_NODES.match(name)}
+
+    def final_deck(self, point, settled, blocks):
+        """The macro on the handed-over state: the rectifier's nodes from the search, the blocks' from a carrier-off
+        run at the same VRECT, PD low from the start and the bench resistor closed."""
+        if not settled.state:
+            raise BenchError("the search handed over no state")
+        state = {**blocks, **settled.state}
+        text = deck(self.corner, point.load_ohms, handed=settled.handed)
+        text = text.replace("Vamplitude amplitude 0 0", f"Vamplitude amplitude 0 {float(settled.source)!r}")
+        text = text.replace("Vhold hold 0 1.1", f"Vhold hold 0 {float(settled.vrect)!r}")
+        text = text.replace("Vpdlevel pdlevel 0 pwl(0 1 100n 1 101n 0)", "Vpdlevel pdlevel 0 0")
+        text = text.replace(trim_inputs(), trim_inputs(self.code))
+        lines = [f"v({node})={value!r}" for node, value in sorted(state.items())]
+        return text + "\n* handed-over state\n" + "".join(f".ic {' '.join(lines[at:at + 8])}\n" for at in range(0, len(lines), 8))
 
     def final(self, point, settled, held=HELD_CYCLES, free=FREE_CYCLES, window=WINDOW_CYCLES):
-        """The macro from its settled storage voltage: held cycles with the bench resistor, then free cycles with it
-        opened, figures over the last window and drift against the window before.
+        """The macro from the state handed over by the search: held cycles with the bench resistor, then free
+        cycles with it opened, figures over the last window and drift against the window before.
 
-        The net current into the hold over the second half of the held cycles, over the search's slope, gives the
-        projected VRECT error of the point in the whole macro."""
+        The rectifier's bias nodes take about 1500 cycles to recover when a carrier starts from rest, so the final
+        run starts from the search's settled state instead, in a process of its own because the library holds one
+        circuit a process. The net current into the hold over the second half of the held cycles, over the
+        search's slope, gives the projected VRECT error of the point in the whole macro."""
+        saved = ["time", "v(rfp)", "v(rfn)", "i(vpinp)", "i(vpinn)", "v(vrect)", "v(vreg)", "v(vref)", "v(pg)", "i(vhold)",
+                 *(f"i(vmeter_{name.lower()})" for name in METERED)]
         with phase(self.corner, "final carrier off"):
-            self.start(settled.vrect, settled.source, point.load_ohms)
+            text = self.final_deck(point, settled, self.rest_state(settled.vrect, point.load_ohms))
         with phase(self.corner, "final carrier"):
-            time = self.run_cycles(held)
-            start, stop = measure.window(time, FREQUENCY, held // 2)
-            surplus = measure.mean(time, self.vector("i(vhold)"), start, stop)
-            self.command("alter rhold 1e12")
-            self.run_cycles(free)
-        vectors = self.session.plot(self.corner.folder / "final.raw", self.saved[1:])
+            with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+                vectors, surplus = pool.submit(_final_run, self.corner, text, saved, held, free).result()
         time = vectors["time"]
         start, stop = measure.window(time, FREQUENCY, window)
         vectors = {name.lower(): data for name, data in vectors.items()}

@@ -94,6 +94,16 @@ class Session:
     def current_plot(self):
         return self._library.ngSpice_CurPlot().decode()
 
+    def names(self):
+        """Names of the vectors of the current plot."""
+        self._library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        array = self._library.ngSpice_AllVecs(self._library.ngSpice_CurPlot())
+        names, index = [], 0
+        while array and array[index]:
+            names.append(array[index].decode())
+            index += 1
+        return names
+
     def vector(self, name):
         info = self._library.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real or info.contents.length <= 0:

@@ -80,10 +80,11 @@ DEVICES = [
     (("CG7", "CG8"),   "cmim", (42.4, 42.4),        144.0, 162.0, "C", dict(top="GP2X", bottom="RFN")),
 
     # bias decoupling
-    (("CDN2", None),   "cmim", (51.6, 51.6),          0.0, 230.0, "D", dict(top="BN2", bottom="VD1")),
-    (("CDP2", None),   "cmim", (51.6, 51.6),         58.0, 230.0, "D", dict(top="VRECT", bottom="BP2")),
-    (("CDN1", None),   "cmim", (18.3, 18.3),        116.0, 230.0, "D", dict(top="BN1", bottom="VSS")),
-    (("CDP1", None),   "cmim", (18.3, 18.3),        142.0, 230.0, "D", dict(top="BP1", bottom="VSS")),
+    (("CDN2", None),   "cmim", (36.5, 36.5),          0.0, 230.0, "D", dict(top="BN2", bottom="VD1")),
+    (("CDN3", None),   "cmim", (36.5, 36.5),         42.0, 230.0, "D", dict(top="VRECT", bottom="BN2")),
+    (("CDP2", None),   "cmim", (51.6, 51.6),         84.0, 230.0, "D", dict(top="VRECT", bottom="BP2")),
+    (("CDN1", None),   "cmim", (18.3, 18.3),        142.0, 230.0, "D", dict(top="BN1", bottom="VSS")),
+    (("CDP1", None),   "cmim", (18.3, 18.3),        166.0, 230.0, "D", dict(top="BP1", bottom="VSS")),
 ]
 
 # lowest trunk of each channel, RFP side
@@ -133,7 +134,7 @@ CS_BOTTOM  = 68.0
 
 # thick-oxide gate capacitors under each block (w, l, ng, count on the RFP side
 # and on the RFN side), gate on VRECT, source, drain and body on VSS
-CS_GATES = (60, 20, 6, (18, 17))
+CS_GATES = (60, 20, 6, (18, 18))
 
 
 # ============================================================================

@@ -100,7 +100,10 @@ XCDN1 BN1 VSS cap_cmim w=18.3u l=18.3u
 * about VRECT elsewhere, where the 125 kOhm feed leaves it
 XMRN2 BN2 BN2 VD1 VD1 sg13_hv_nmos w=160u l=0.45u ng=16
 XRRN2 VRECT BN2 VSS rhigh w=0.5u l=46u
-XCDN2 BN2 VD1 cap_cmim w=51.6u l=51.6u
+* decoupled half to VD1 and half to VRECT, so that a step of VRECT moves it by
+* three quarters, as it moves X and Y and with them the coupled gates
+XCDN2 BN2 VD1 cap_cmim w=36.5u l=36.5u
+XCDN3 VRECT BN2 cap_cmim w=36.5u l=36.5u
 * stage-1 PMOS: wants VD1 - 0.7 V at slow_cold, below VSS, so it rests at VSS there
 XMRP1 BP1 BP1 VD1 VD1 sg13_hv_pmos w=48u l=0.40u ng=4
 XRRP1 BP1 VSS VSS rhigh w=0.5u l=28u
@@ -127,63 +130,9 @@ XCS06 VRECT VSS cap_cmim w=74.5u l=74.5u
 XCS07 VRECT VSS cap_cmim w=74.5u l=74.5u
 XCS08 VRECT VSS cap_cmim w=74.5u l=74.5u
 XCS09 VRECT VSS cap_cmim w=74.5u l=74.5u
-XMS00 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS01 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS02 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS03 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS04 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS05 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS06 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS07 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS08 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS09 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS10 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS11 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS12 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS13 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS14 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS15 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS16 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS17 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS18 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS19 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS20 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS21 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS22 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS23 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS24 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS25 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS26 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS27 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS28 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS29 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS30 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS31 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS32 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS33 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS34 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-XMS35 VSS VRECT VSS VSS sg13_hv_nmos w=60u l=20u ng=6
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* pump capacitor bottom plates, about 1.2% of the plate
-CWRFP RFP VSS 770f
-CWRFN RFN VSS 770f
-CWX   X   VSS 100f
-CWY   Y   VSS 100f
-CWVD1 VD1 VSS 150f
-CWBN1 BN1 VSS 20f
-CWBP1 BP1 VSS 20f
-CWBN2 BN2 VSS 20f
-CWBP2 BP2 VSS 20f
-CWG1  GN1P VSS 20f
-CWG2  GN1N VSS 20f
-CWG3  GP1P VSS 20f
-CWG4  GP1N VSS 20f
-CWG5  GN2X VSS 20f
-CWG6  GN2Y VSS 20f
-CWG7  GP2X VSS 20f
-CWG8  GP2Y VSS 20f
+* written as one device a side, because the compact model costs as much a device
+* as a switch; the layout draws each side as eighteen 60 um units
+XMSP VSS VRECT VSS VSS sg13_hv_nmos w=1080u l=20u ng=108
+XMSN VSS VRECT VSS VSS sg13_hv_nmos w=1080u l=20u ng=108
 
 .ends fathar_rectifier

@@ -5,8 +5,8 @@
 .subckt fathar_tuning RFP RFN
 
 * two halves with opposite plates on each pin, so the pins load alike
-* 2 x 1.47 pF with the rectifier's 2.1 pF resonates 6.0 nH at 915 MHz
-XCTP RFP RFN cap_cmim w=31.3u l=31.3u
-XCTN RFN RFP cap_cmim w=31.3u l=31.3u
+* 2 x 1.31 pF with the extracted rectifier's 2.4 pF resonates 6.0 nH at 915 MHz
+XCTP RFP RFN cap_cmim w=29.5u l=29.5u
+XCTN RFN RFP cap_cmim w=29.5u l=29.5u
 
 .ends fathar_tuning
