@@ -10,7 +10,8 @@ The plan was read by reviewers who had no part in it, working from the
 requirements and the plan alone. Each finding below is a failing case they
 showed, with its severity, the fix taken or the reason for none, and the test or
 run that covers it. A second review of the plan added the cases S1 to S5. The
-cases D1 to D3 were found while the first circuit was designed.
+cases D1 to D4 were found while the first circuit was designed. A review of the
+first circuit and of the revised rectifier plan added E1 to E9 and A1 to A7.
 
 1. Findings of the first review
 ===============================
@@ -37,18 +38,16 @@ The following table lists the first review's findings.
      - A shift of a whole stage voltage turns devices on at the zero crossing
        and they conduct backwards
      - Serious
-     - Gates are AC-coupled and bled one stage away, so the zero-crossing drive
-       is one stage voltage, not 1.5. Two device types are clamped by
-       replicas near 0.45 V
+     - Gates are AC-coupled and bled to replica-set biases about 0.15 V below
+       threshold at the zero crossing
      - efficiency row at every corner. The reverse charge of each device type
        is not yet printed
    * - R3
      - Stage-2 NMOS in the substrate carries about 0.15 V of body effect
      - Serious
-     - Bodies are tied as the layout will tie them. The stage-2 NMOS stays in
-       the substrate, twice as wide as stage 1's (a PMOS cannot switch there,
-       see D2)
-     - every carrier bench. LVS after layout is not built yet
+     - Bodies are tied as the layout will tie them. The stage-2 NMOS sits in
+       an isolated p-well tied to VD1 (a PMOS cannot switch there, see D2)
+     - every carrier bench, on the extracted core, and LVS of the drawn core
    * - R4
      - Miller capacitor inside a two-stage amplifier leaves VREG as a third
        pole near 37 kHz
@@ -94,8 +93,9 @@ The following table lists the first review's findings.
    * - M3
      - A threshold-referred limiter stack spreads 0.3 to 0.6 V over corners
      - Minor
-     - Long PMOS sensor into an rhigh pull-down on the shunt gate
-     - rows limiter_clamp and limiter_leakage
+     - Two diode-connected MOS mirrored onto the shunt gate, whose rhigh
+       pull-down sets the knee
+     - rows limiter_clamp, limiter_leakage and limiter_leakage_typical
    * - M4
      - The input pair's tail has under 4 U_T at slow_cold
      - Minor
@@ -138,8 +138,8 @@ The following table lists the second review's cases and what became of them.
      - At VRECT = 0 the gates have no shift, so C_S charges far too slowly for
        PG within 10 us
      - Serious
-     - Still open. The start from rest is measured (VRECT 0.162 V after 4 us
-       at slow_cold), and an auxiliary gate-bias pump is not built
+     - The NMOS biases are fed from VRECT, so the switches are biased from the
+       first cycles (see E2). No auxiliary pump is used
      - row startup_time. The PG time row needs the model
    * - S3
      - A source follower of either polarity cannot drive the pass gate over
@@ -189,7 +189,7 @@ The following table lists faults of the plan found while the circuit was built.
      - A PMOS cannot replace the stage-2 NMOS: its gate would need a swing
        larger than the node it switches
      - Minor
-     - The NMOS stays, with body effect, and is made wider
+     - The NMOS stays. It now sits in an isolated p-well at VD1 (see A2)
      - every carrier bench
    * - D3
      - VREF falls 5 to 7% within 0.4 us when VRECT falls at 0.4 V/us, so a
@@ -205,4 +205,136 @@ The following table lists faults of the plan found while the circuit was built.
      - The search compares the rectifier with the blocks' settled current, and
        a second pass restarts the carrier at the first pass's answer
      - rows receiver_settled and regulation_settled
+
+4. Findings on the first circuit
+================================
+
+The first circuit was read against the specification and the plan, and short runs
+were made beside the project. The following table lists what they showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The rectifier gives 27.9 uA at VRECT 1.00 V, 650 mV and slow_cold,
+       where 106 uA is needed, because every gate sits 0.17 to 0.34 V below
+       threshold at the zero crossing
+     - Serious
+     - Replica-set biases, the stage-2 NMOS in an isolated p-well, C_P of
+       64 pF a side and 3 pF gate capacitors (failures 1.4 to 1.6)
+     - rows regulation_min and regulation_mismatch_min, ``regulation.vrect_low_v``
+   * - E2
+     - No start from rest at 650 or 700 mV below fast_hot
+     - Serious
+     - The NMOS biases are fed from VRECT and the PMOS biases rest at VSS, so
+       the switches are biased from the first cycles. A pump from the pins
+       alone was tried and dropped (failures 1.5)
+     - row startup_time (``startup`` at slow_cold), ``make startup-corners``
+   * - E3
+     - The start-up ladder could not fail on its load
+     - Serious
+     - Replaced by the free-running start of the whole macro from rest
+     - row startup_time
+   * - E4
+     - An unsettled point was reported as met at slow_cold
+     - Serious
+     - Every carrier bench prints the VRECT drift between its last two
+       50-cycle windows, and the final run starts from the search's handed-over
+       state. The rectifier's own bias recovery after a carrier start is not
+       fixed (failures 1.9)
+     - rows receiver_drift and regulation_drift
+   * - E5
+     - The limiter is not a diode stack
+     - Serious
+     - Two diode-connected MOS mirrored onto the shunt gate, with an rhigh
+       pull-down
+     - rows limiter_clamp, limiter_leakage and limiter_leakage_typical
+   * - E6
+     - The LDO was never benched near its lowest supply
+     - Serious
+     - The loop runs at the corner's vdd and at VRECT 1.10 V, and a DC check
+       prints VREG at 1.00 V and 100 uA
+     - rows phase_margin, loop_gain and dropout_vreg
+   * - E7
+     - Block decks used an ideal reference
+     - Serious
+     - ``regulator_loop``, ``load_step`` and ``reset`` use the reference cell,
+       with the loop's stimulus in series with VREF
+     - those decks
+   * - E8
+     - The power-down current was read at VRECT 1.928 V, not 2.2 V
+     - Serious
+     - The feed is raised until VRECT is 2.2 V, and the current is read from
+       a transient
+     - row powerdown_current
+   * - E9
+     - CI took 362 CPU-min, past what a 2-core machine can finish in 120 min
+     - Serious
+     - Searches run on the tuning, rectifier and limiter alone in a process
+       of their own, and the macro runs only the final 200 cycles from the
+       handed-over state
+     - the landing's CI time, given with each release
+
+5. Findings on the revised rectifier plan
+=========================================
+
+The following table lists the findings on the revised rectifier bias and
+start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - Bias nodes fed by under 1 uA take hundreds of cycles to settle
+     - Serious
+     - Bias nodes are decoupled to the rails they follow. Their recovery after a
+       carrier starts from rest still takes about 1500 cycles, so the benches
+       hand the searched state to the macro (failures 1.9)
+     - rows receiver_settled, receiver_drift and their regulation twins
+   * - A2
+     - Two auxiliary stages cannot reach the stage-2 NMOS bias
+     - Serious
+     - The stage-2 NMOS sits in an isolated p-well at VD1, so its best bias is
+       within 0.07 V of VRECT and no rail above VRECT is needed
+     - row regulation_min, LVS of the drawn core
+   * - A3
+     - The loop at VRECT 1.00 V is in dropout by construction
+     - Serious
+     - Stability at 1.10 V, a DC check from 1.00 V, and the load step
+     - rows phase_margin, dropout_vreg and load_step
+   * - A4
+     - The CI budget left out the model and the free start
+     - Serious
+     - The free start runs at slow_cold alone in CI, and the other corners are
+       a recorded run
+     - ``make startup-corners``
+   * - A5
+     - A bench that exits on a missed acceptance loses its figures
+     - Serious
+     - Every figure is printed, and the settle and amplitude errors have rows
+       of their own
+     - rows receiver_settled and regulation_settled
+   * - A6
+     - A DC cross-coupled pump from the pins cannot reach its rail
+     - Serious
+     - Confirmed, also with coupled gates and isolated p-wells (0.66 V after
+       3.3 us at slow_cold). No pump is used
+     - failures 1.5
+   * - A7
+     - The pump sets the start at slow_cold
+     - Serious
+     - No pump, so the start is set by the VRECT-fed NMOS biases
+     - row startup_time
 

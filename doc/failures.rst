@@ -274,6 +274,21 @@ instead of 0.15 mV. The codes now follow each other in one run after the blocks
 have woken, with 3 us for each. Readings after 3 us and after 8 us agree within
 0.1 mV.
 
+2.16 Search readings that remember earlier trials
+-------------------------------------------------
+
+With the replica-set rectifier, the search's held readings at one VRECT differ by
+5 to 18 uA with the trials before them (tt: -7.2 uA at 1.160 V after coming down,
++2.5 uA at 1.159 V after coming up), because BN2 and BP2 follow a step of VRECT
+only partly through their decoupling and recover the rest through feeds of
+125 and 375 kOhm. Steps were limited to 30 mV and doubled at most once, and
+trials grow to 160 cycles, but 16 trials still end a few millivolts from the
+root. A free run of 600 cycles on the rectifier alone after the search, with the
+blocks' settled current drawn by a bench current source, was tried: VRECT was
+still rising 2.4 mV every 50 cycles at its end, and the macro's final run read a
+settle error of 24 mV against 6 mV without it, so it was dropped. The fix belongs
+in the bias network (1.9).
+
 3. Regulator
 ============
 

@@ -135,3 +135,39 @@ def test_search_bench_keeps_the_first_blocks_in_netlist_order():
 def test_search_bench_refuses_a_missing_block():
     with pytest.raises(BenchError):
         carrier.top_instances(kept=("Xtuning", "Xnone"))
+
+
+# ----------------------------------------------------------------------------
+# Handed-over state
+# ----------------------------------------------------------------------------
+
+def _receiver_for_deck(tmp_path, code):
+    receiver = carrier.Receiver.__new__(carrier.Receiver)
+    receiver.corner = carrier.Corner("tt", 27.0, "header.spice", "cells.spice", tmp_path)
+    receiver.code = code
+    return receiver
+
+
+def test_final_deck_takes_the_search_state_over_the_blocks():
+    receiver = _receiver_for_deck(None, 5)
+    settled = carrier.Settled(1.1523, 0.1057, 0.0, 0.0, -1e-3, 1e-4, 3,
+                              state={"vrect": 1.1523, "xrectifier.bn1": 0.47}, handed=2.5e-6)
+    point = carrier.Point(amplitude=0.7, load_ohms=10e3, vrect=1.1)
+    text = receiver.final_deck(point, settled, {"vrect": 1.1, "xreference.vpg": 0.6, "xrectifier.bn1": 0.3})
+    assert "Vhold hold 0 1.1523" in text and "Vamplitude amplitude 0 0.1057" in text
+    assert "v(vrect)=1.1523" in text and "v(xrectifier.bn1)=0.47" in text and "v(xreference.vpg)=0.6" in text
+    assert "Vpdlevel pdlevel 0 0" in text and "Vtrimbit0 trimbit0 0 1" in text and "Vtrimbit1 trimbit1 0 0" in text
+    assert "(time+2.5e-06)" in text and "Bswitchp sourcep antennap" in text and "Rsourcep" not in text
+
+
+def test_final_deck_refuses_a_search_without_state():
+    receiver = _receiver_for_deck(None, 8)
+    settled = carrier.Settled(1.1, 0.1, 0.0, 0.0, -1e-3, 1e-4, 3)
+    with pytest.raises(BenchError):
+        receiver.final_deck(carrier.Point(amplitude=0.7, load_ohms=10e3, vrect=1.1), settled, {"vrect": 1.1})
+
+
+def test_bench_nodes_are_left_to_the_operating_point():
+    assert carrier.BENCH_NODES.match("hold") and carrier.BENCH_NODES.match("vrect_xreference")
+    assert carrier.BENCH_NODES.match("trimsource3") and carrier.BENCH_NODES.match("antennap")
+    assert not carrier.BENCH_NODES.match("vrect") and not carrier.BENCH_NODES.match("xrectifier.bn1")

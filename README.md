@@ -19,12 +19,15 @@ RFP, RFN -->| tuning |-->| rectifier |--------->| limiter |   | reference |-->| 
 
 A fixed tuning capacitor resonates the 6.0 nH antenna together with the
 rectifier's input capacitance. The rectifier is two self-driven synchronous
-stages with inter-stage gate control: each gate is AC-coupled from the node that
-carries its drive phase and bled to a bias one stage away, so each device gets
-about one stage voltage of extra drive at the carrier's zero crossing. Two of the
-four device types have their bias clamped by a replica near 0.45 V, so the
-rectifier does not conduct from VRECT to VSS without a carrier. The stage-1 output
-VD1 and the storage node VRECT (250 pF) are internal and external nodes.
+stages with inter-stage gate control. Every gate is AC-coupled from the node that
+carries its drive phase and bled to a bias node, and each bias comes from a
+diode-connected replica of its own device type at a few nA a square, so each
+switch sits about 0.15 V below its threshold at the carrier's zero crossing at
+every corner. The NMOS replicas are fed from VRECT and the PMOS replicas are
+pulled towards VSS, so the switches are biased from the first cycles of a start.
+The bias nodes are decoupled to the rails they follow. The stage-2 NMOS sit in an
+isolated p-well tied to VD1, which removes their body effect. C_P is 64 pF a side,
+and the storage node VRECT holds 83 pF of MIM and 170 pF of thick-oxide gate.
 
 VRECT supplies a shunt limiter (a PMOS and NMOS diode stack mirrored onto the gate of a
 shunt NMOS), a MOS-only
@@ -37,8 +40,8 @@ The cells are listed below.
 
 | Cell | File | Contents |
 |---|---|---|
-| `fathar_tuning` | `netlist/fathar_tuning.spice` | C_T, two anti-parallel 1.87 pF halves |
-| `fathar_rectifier` | `netlist/fathar_rectifier.spice` | two stages, C_P 2 x 24 pF, C_S 250 pF, gate coupling and bias clamps |
+| `fathar_tuning` | `netlist/fathar_tuning.spice` | C_T, two anti-parallel 1.31 pF halves |
+| `fathar_rectifier` | `netlist/fathar_rectifier.spice`, drawn by `layout/rectifier.py` | two stages, C_P 2 x 64 pF, C_S 250 pF, gate coupling, bias replicas |
 | `fathar_limiter` | `netlist/fathar_limiter.spice` | diode stack, mirror, rhigh pull-down, degenerated shunt NMOS |
 | `fathar_reference` | `netlist/fathar_reference.spice` | self-biased core, start-up, trim, bias sinks, READY |
 | `fathar_regulator` | `netlist/fathar_regulator.spice` | error amplifier, gate driver, pass device, divider, C_L |
@@ -154,9 +157,15 @@ share one mismatch draw. Its steps are listed below in the order they run.
    held through 20 Ohm, are run in a process of their own. VRECT and the source
    amplitude are searched until the held current equals the curve and the pins
    carry the stated amplitude. This costs about a sixth of the macro a cycle.
-4. Final run. The macro starts with the carrier off and VRECT held at the point
-   found, so that the blocks settle. The carrier is switched on at a zero crossing
-   and the run lasts 200 cycles: 100 held, then 100 with the bench resistor opened.
+4. Final run. The search hands over the voltage of every node of its circuit at
+   the last rising zero crossing of the antenna current. The macro is first run
+   with the carrier off at the point found, so that the blocks settle, and their
+   node voltages are taken too. A new process then loads the macro with both sets
+   as initial conditions, the carrier at the handed-over phase and the antenna
+   held open for the operating point, and runs 200 cycles: 100 held, then 100 with
+   the bench resistor opened. The rectifier's bias nodes need about 1500 cycles
+   to recover when a carrier starts from rest, so a final run that switched the
+   carrier on would read an unsettled point.
 
 The figures come from the last 50 cycles. The net current into the hold over
 cycles 50 to 100, divided by the search's slope, gives `settle_error_mv`, and the
@@ -180,3 +189,20 @@ the LDO.
 
 The design failures met so far are kept in `doc/failures.rst`, and the review
 findings with the run that covers each in `doc/design_review.rst`.
+
+## 5. Layout
+
+`layout/rectifier.py` draws `fathar_rectifier` with klayout.db and the kit's
+PCells, and `make layout` writes the GDS under `build/`. The two stages are
+mirrored about the RFP/RFN axis, C_P is one common-centroid row of sixteen 8 pF
+units, and C_S is two blocks of five MIM units with the thick-oxide gate units
+under them. The stage-2 NMOS and their replica sit in the kit's isolated p-well.
+The core measures 1515 by 530 um. `make extracted` runs Magic's extraction through
+`signoff extract` and joins each device's fingers again (`layout/merge.py`),
+because the kit's MOS model takes less gate power at 915 MHz from separate
+fingers than from one device with the same `ng`. `signoff/fathar.toml` simulates
+the rectifier from that netlist in every bench, and `signoff/rectifier.toml`
+holds the drawn core to DRC, LVS and the core efficiency row. The picture below
+is made from the GDS by `layout/picture.py`.
+
+![Drawn rectifier core](doc/rectifier_layout.png)
