@@ -13,7 +13,7 @@ from fathar import carrier
 def run():
     corner = carrier.Corner.from_environment()
     receiver = carrier.Receiver(corner, load_ohms=10e3)
-    point = carrier.Point(amplitude=0.7, load_ohms=10e3, vrect=1.1)
+    point = carrier.Point(amplitude=0.7, load_ohms=10e3, vrect=1.15)
 
     with carrier.phase(corner, "trim"):
         code, readings = receiver.trim()

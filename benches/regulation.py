@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fathar import carrier
 
 POINTS = {"low":  carrier.Point(amplitude=0.65, load_ohms=10e3,  vrect=1.05),
-          "high": carrier.Point(amplitude=0.90, load_ohms=100e3, vrect=1.6)}
+          "high": carrier.Point(amplitude=0.90, load_ohms=100e3, vrect=1.55)}
 
 
 def run():

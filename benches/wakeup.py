@@ -21,7 +21,7 @@ def thevenin(corner):
     The points are found on the rectifier and limiter alone, against the blocks' settled current from carrier-off
     runs of the macro, and the fit takes the rectifier's own output current at each."""
     receiver = carrier.Receiver(corner, load_ohms=10e3, log_name="fit")
-    points = [carrier.Point(amplitude=0.7, load_ohms=10e3, vrect=1.1), carrier.Point(amplitude=0.7, load_ohms=100e3, vrect=1.25)]
+    points = [carrier.Point(amplitude=0.7, load_ohms=10e3, vrect=1.15), carrier.Point(amplitude=0.7, load_ohms=100e3, vrect=1.3)]
     for point in points:
         with carrier.phase(corner, f"carrier-off curve {point.load_ohms:g}"):
             point.rest = receiver.blocks_curve(point.load_ohms)

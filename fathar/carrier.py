@@ -158,17 +158,18 @@ def fixture(switch_on, handed=None):
     and the source resistors are open for the operating point, so that the antenna holds no current while the
     handed-over node voltages are imposed, as at the zero crossing of its current where the state was taken."""
     if handed is None:
-        gate = f"pwl(0 0 {switch_on!r} 0 {switch_on + 1e-11!r} 1)"
+        gate = f"V=time > {switch_on!r} ? 1 : 0"
         phase, resistors = "time", ("Rsourcep sourcep antennap 0.86", "Rsourcen sourcen antennan 0.86")
     else:
-        gate, phase = "1", f"(time+{handed!r})"
+        gate, phase = "V=1", f"(time+{handed!r})"
         resistors = tuple(f"B{name} {plus} {minus} I=v({plus},{minus})/(time > 1e-12 ? 0.86 : 1e12)"
                           for name, plus, minus in (("switchp", "sourcep", "antennap"), ("switchn", "sourcen", "antennan")))
     return f"""* source amplitude control, volts of source peak
-* The carrier is gated on at a zero crossing by a PWL edge, whose breakpoint
-* resets the time step that the slow settling before it has let grow.
+* The carrier is gated on at a zero crossing, where the source is continuous. A
+* PWL edge there set a breakpoint, which stopped carrier-off runs of the macro
+* at slow_cold with a time step too small.
 Vamplitude amplitude 0 0
-Vcarrier carrier 0 {gate}
+Bcarrier carrier 0 {gate}
 Bsourcep sourcep middle V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*{phase})
 Bsourcen middle sourcen V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*{phase})
 Rmiddle middle 0 100meg
@@ -307,13 +308,15 @@ class Rectifier(Bench):
         self.command(f"stop when time > {self.now!r}")
         self.command(f"tran {STEP!r} 1 0 {TMAX!r}")
 
-    def search(self, point, trials=16, cycles=40, warmup=300):
+    def search(self, point, trials=8, cycles=40, warmup=600):
         """Held VRECT for zero net storage current against the blocks' settled current, with the source scaled to
         the pin amplitude.
 
         Each trial continues from the last one's full state. The root comes from a straight line through the
         latest trials, so that one noisy reading can't throw the search, and each time the trials straddle the root
-        they are made twice as long, up to 160 cycles, so that slow bias nodes average out. The search aims at half the accepted
+        they are made twice as long, up to 80 cycles, so that slow bias nodes average out. The warm-up is long
+        and the trials few, because the bias nodes recover over about 1500 cycles from the carrier's start and
+        readings at one VRECT keep moving with the trials before them. The search aims at half the accepted
         errors, so that the macro's final run keeps a margin.
         """
         vrect, source, amplitude = point.vrect, point.source or point.amplitude / 7.3, point.amplitude
@@ -338,7 +341,7 @@ class Rectifier(Bench):
             if settled.amplitude_error <= 0.005 and settled.settle_error <= 0.5e-3:
                 return self.hand_over(settled)
             if len(history) > 1 and history[-2][1] * surplus < 0:
-                cycles = min(2 * cycles, 160)
+                cycles = min(2 * cycles, 80)
             # Steps double once while the surplus keeps its sign, for a flat stretch where the slope says little,
             # and stay within 30 mV, because the bias nodes need microseconds to recover from a larger one.
             same = next((count for count, entry in enumerate(reversed(history)) if entry[1] * surplus <= 0), len(history))
