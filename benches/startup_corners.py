@@ -17,7 +17,7 @@ def main(log):
     print()
     print("Start from rest of the whole macro on a 650 mV carrier, 10 kOhm at VREG, PD low, blocks from their schematics")
     print("and the rectifier from its extracted layout.")
-    print("A run that never reaches VRECT = 1.05 V reports its length after the carrier start as time_us.")
+    print("A run that never reaches VRECT = 1.05 V reports its length after the carrier start (3.2 us) as time_us.")
     print()
     print("| corner    | " + " | ".join(f"{name:>19}" for name in FIGURES) + " |")
     print("|-----------|" + "|".join("-" * 21 for _ in FIGURES) + "|")

@@ -281,13 +281,35 @@ With the replica-set rectifier, the search's held readings at one VRECT differ b
 5 to 18 uA with the trials before them (tt: -7.2 uA at 1.160 V after coming down,
 +2.5 uA at 1.159 V after coming up), because BN2 and BP2 follow a step of VRECT
 only partly through their decoupling and recover the rest through feeds of
-125 and 375 kOhm. Steps were limited to 30 mV and doubled at most once, and
-trials grow to 160 cycles, but 16 trials still end a few millivolts from the
-root. A free run of 600 cycles on the rectifier alone after the search, with the
+125 and 375 kOhm. Steps were limited to 30 mV and doubled at most once, but 16
+trials of up to 160 cycles still ended 6 to 25 mV from the root as the macro's
+final run measures it. The search now warms up for 600 cycles and takes 8 trials
+of up to 80 cycles, which costs half the CPU time for about the same error. A free run of 600 cycles on the rectifier alone after the search, with the
 blocks' settled current drawn by a bench current source, was tried: VRECT was
 still rising 2.4 mV every 50 cycles at its end, and the macro's final run read a
 settle error of 24 mV against 6 mV without it, so it was dropped. The fix belongs
 in the bias network (1.9).
+
+2.17 Carrier-off runs stopped at the carrier's switch-on time
+-------------------------------------------------------------
+
+The carrier was gated on by a PWL edge at 8 us, whose breakpoint cut the time step
+in every carrier-off run that passed 8 us. With the replica-set rectifier drawn and
+extracted, the carrier-off curve at slow_cold stopped there with a time step too
+small at the source node, and the receiver and regulation benches failed at that
+corner. The gate is now a B source that steps at the same time without a
+breakpoint. The carrier turns on at a zero crossing, where the source voltage is
+continuous either way.
+
+2.18 Start-up source taken before the biases recovered
+------------------------------------------------------
+
+The start-up bench took the source amplitude for 650 mV at the pins from a held
+run of 100 cycles plus 20-cycle corrections at VRECT = 1.05 V. The rectifier's
+input resistance is still rising then, while its biases recover, so the source
+came out at 89 mV at slow_cold against about 100 mV settled, and the start ran on
+a weaker carrier than the settled point. The held run now warms up for 1500
+cycles.
 
 3. Regulator
 ============

@@ -174,7 +174,7 @@ not accepted still prints every figure, and its rows fail. Each bench writes the
 wall and CPU time of every step to `phases.log` in its run folder.
 
 The `startup` bench starts the macro from rest (every node at 0 V, PD low) on a
-650 mV carrier with 10 kOhm at VREG, and stops when VRECT reaches 1.05 V or 4 us
+650 mV carrier with 10 kOhm at VREG, and stops when VRECT reaches 1.05 V or 3.2 us
 after the carrier start. The source amplitude comes from a short held run of the
 rectifier at VRECT = 1.05 V. CI judges it at slow_cold, and `make startup-corners`
 records tt and fast_hot in `signoff/startup_corners.md`. The measurements in
