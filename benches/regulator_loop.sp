@@ -114,11 +114,34 @@ foreach target $vdd_value 1.10
   end
 
   * the blocks' current at 100 uA, from an operating point whose VRECT must
-  * already be within 10 mV of the point
+  * already be within 10 mV of the point; near the clamp the limiter's slope
+  * of some 30 Ohm makes a placed feed miss, so a secant on VRECT finishes it
   let source = $target + 2000 * ($blocks_current + 100e-6)
   set source_text = "$&source"
   alter Vsup dc = $source_text
   alter Rload = 10k
+  op
+  * each op opens a new plot, so the secant keeps its values in variables
+  let v0 = v(VRECT)
+  set v0_text = "$&v0"
+  set s0_text = "$source_text"
+  let s1 = $s0_text + 2 * ($target - $v0_text)
+  set s1_text = "$&s1"
+  repeat 6
+    if abs($v0_text - $target) < 0.002
+      break
+    end
+    alter Vsup dc = $s1_text
+    op
+    let v1 = v(VRECT)
+    set v1_text = "$&v1"
+    let s2 = $s1_text + ($target - $v1_text) * ($s1_text - $s0_text) / ($v1_text - $v0_text)
+    set s0_text = "$s1_text"
+    set v0_text = "$v1_text"
+    set s1_text = "$&s2"
+  end
+  set source_text = "$s0_text"
+  alter Vsup dc = $source_text
   op
   let vreg_now = v(VREG)
   let vrect_error = abs(v(VRECT) - $target)

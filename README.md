@@ -130,11 +130,14 @@ The commands below cover normal work:
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
 | `make regulation`, `make wakeup`, `make startup` | the other carrier benches at the typical corner |
 | `make startup-corners` | the start from rest at tt and fast_hot, recorded in `signoff/startup_corners.md` |
-| `make check` | pytest, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make layout`, `make extracted` | the drawn core's GDS and its extracted netlist with the fingers joined, under `build/` |
+| `make check` | pytest, the layout and its extraction, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make crossings` | the shortest deck of each block at the corner crossings of `crossings/crossings.toml`, outside CI, with its results in `doc/crossings.rst` |
 
 All of them need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a
+Python 3 with NumPy and pytest, KLayout's Python module (`klayout`, from `$PYTHON_EXE`
+or PyPI), Magic and Netgen for the extraction, and `signoff`, the project's sign-off
+tool. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items in `signoff/pending`, which `make check`
 prints.
