@@ -63,30 +63,36 @@ op
 let source = $vdd_value + 2000 * (-i(Vsup))
 set source_value = "$&source"
 
-* near the clamp the limiter's slope of some 30 Ohm makes the placed feed
-* miss, so a secant on VRECT finishes it; each op opens a new plot, so the
-* secant keeps its values in variables
-alter Vsup dc = $source_value
-op
-let v0 = v(VRECT)
-set v0_text = "$&v0"
-set s0_text = "$source_value"
-let s1 = $s0_text + 2 * ($vdd_value - $v0_text)
-set s1_text = "$&s1"
-repeat 6
-  if abs($v0_text - $vdd_value) < 0.002
-    break
-  end
-  alter Vsup dc = $s1_text
+* Near the clamp, where the first op sees the feed drop more than 0.1 V, the
+* limiter's slope of some 30 Ohm makes the placed feed miss, so a secant on
+* VRECT finishes it there. Below the clamp the placed feed
+* is exact, and a further op would not converge without a start-up run. Each
+* op opens a new plot, so the secant keeps its values in variables.
+let drop = $vdd_value - v(VRECT)
+set drop_text = "$&drop"
+if $drop_text > 0.1
+  alter Vsup dc = $source_value
   op
-  let v1 = v(VRECT)
-  set v1_text = "$&v1"
-  let s2 = $s1_text + ($vdd_value - $v1_text) * ($s1_text - $s0_text) / ($v1_text - $v0_text)
-  set s0_text = "$s1_text"
-  set v0_text = "$v1_text"
-  set s1_text = "$&s2"
+  let v0 = v(VRECT)
+  set v0_text = "$&v0"
+  set s0_text = "$source_value"
+  let s1 = $s0_text + 2 * ($vdd_value - $v0_text)
+  set s1_text = "$&s1"
+  repeat 6
+    if abs($v0_text - $vdd_value) < 0.002
+      break
+    end
+    alter Vsup dc = $s1_text
+    op
+    let v1 = v(VRECT)
+    set v1_text = "$&v1"
+    let s2 = $s1_text + ($vdd_value - $v1_text) * ($s1_text - $s0_text) / ($v1_text - $v0_text)
+    set s0_text = "$s1_text"
+    set v0_text = "$v1_text"
+    set s1_text = "$&s2"
+  end
+  set source_value = "$s0_text"
 end
-set source_value = "$s0_text"
 let code = 8 + floor((0.8 - v(VREF)) / (0.011 * v(VREF)) + 0.5)
 let code = max(0, min(15, code))
 set trim_code = "$&code"
