@@ -62,64 +62,91 @@ given in the following table.
 
 ## 2. Results
 
-The figures below come from one run of `signoff run signoff/fathar.toml` on the
-schematic netlists with estimated wire loads. No figure is from an extracted layout
-yet, and the model is not built. Worst means the worst corner (or mismatch sample)
-for the limit. The carrier benches run the whole macro; the other rows come from
-block decks fed from the corner's supply through 2 kOhm onto the rectifier cell.
+The corners are given in the following table. Block decks feed VRECT at the
+corner's supply through 2 kOhm. Carrier benches take their supply from the
+rectifier. Mismatch is six fixed-seed samples at tt.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.5 V | 27 C | typical |
+| slow_cold | ss | 1.2 V | 0 C | worst case |
+| fast_hot | ff | 2.2 V | 70 C | best case |
+
+The figures below come from one clean-clone run of `.ci/run` on commit b0b36c1.
+The blocks are simulated from their schematics and the rectifier from its
+extracted layout (Magic's netlist with the fingers joined), in every bench; the
+table's status column says schematic because the blocks are. The loop and
+load-step decks failed to hold VRECT at 2.2 V at fast_hot in that run and were
+mended after it (commit a3dc3f9 and the one after), so their fast_hot figures come
+from `signoff sim` runs of the mended decks on the same netlists. Worst means the
+worst corner or mismatch sample for the limit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 0.994 V | tt | met |
-| VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 0.891 V | slow_cold | missed |
-| PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 0.000 V | slow_cold | missed |
-| Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 39.5% | fast_hot | met |
-| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.001 V | slow_cold | missed |
-| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.007 V | fast_hot | met |
-| Ripple on VREG (`regulation`) | at most 10 mV | 17.3 mV | tt | missed |
-| Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.672 V | tt sample 2 of 2 run | missed |
-| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 0.986 V | tt sample 1 of 2 run | met |
-| Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.56 us | slow_cold | missed at slow_cold |
+| VREG at 700 mV, 100 uA, typical (`receiver`) | 0.97 to 1.03 V | 1.001 V | tt | met |
+| VREG at 700 mV, 100 uA (`receiver`) | 0.97 to 1.03 V | 1.015 V | fast_hot | met |
+| PG asserted at 700 mV, 100 uA (`receiver`) | at least 0.9 V | 1.001 V | tt | met |
+| Efficiency at 700 mV, 100 uA (`receiver`) | at least 30% | 32.5% | fast_hot | met |
+| Lowest VREG, 650 mV at 100 uA and 900 mV at 10 uA (`regulation`) | at least 0.97 V | 0.968 V | slow_cold | missed, unsettled point |
+| Highest VREG, same points (`regulation`) | at most 1.03 V | 1.016 V | fast_hot | met |
+| Ripple on VREG (`regulation`) | at most 10 mV | 4.6 mV | slow_cold | met |
+| Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.990 V | tt sample 6 | met |
+| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.010 V | tt sample 3 | met |
+| Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.57 us | slow_cold | missed |
 | PG after carrier start (model) | at most 10 us | | | not built |
 | Model against transistors (model) | at most 3% | | | not built |
-| Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.5 nA | fast_hot | met |
-| Quiescent current (`quiescent`) | at most 8 uA | 4.10 uA | tt | met |
-| LDO phase margin, 10 to 100 uA (`regulator_loop`) | at least 45 deg | 70.1 deg | fast_hot | met |
-| Reference start-up (`reference_start`) | at most 5 us | 0.66 us | slow_cold | met |
+| Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.7 nA | fast_hot | met |
+| Quiescent current (`quiescent`) | at most 8 uA | 4.08 uA | tt | met |
+| LDO phase margin, 10 to 100 uA (`regulator_loop`) | at least 45 deg | 71.8 deg | all corners | met |
+| Reference start-up (`reference_start`) | at most 5 us | 0.67 us | slow_cold | met |
 | Reference drift after trim (`reference`, stretch) | at most 150 ppm/C | 188 ppm/C | slow_cold | missed |
-| Reset hysteresis (`reset`, stretch) | at least 50 mV | 55.0 mV | slow_cold | met |
+| Reset hysteresis (`reset`, stretch) | at least 50 mV | 60.6 mV | fast_hot | met |
+| Core efficiency, extracted rectifier alone (`signoff/rectifier.toml`, `core`) | at least 30% | 32.9% | fast_hot | met |
 
 The design's own rows are listed next.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.588 V | slow_cold | missed |
-| PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 165 ns | slow_cold | missed |
-| Start from rest to VRECT = 1.05 V at 650 mV (`startup`) | at most 3 us | not reached in 4 us | slow_cold | missed |
-| Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.12 V | fast_hot | met |
-| Limiter leakage at 1.35 V (`limiter`) | at most 1 uA | 0.15 uA | fast_hot | met |
-| Least VREG on 10-100-10 uA steps (`load_step`) | at least 0.87 V | 0.882 V | fast_hot | met |
-| LDO DC loop gain (`regulator_loop`) | at least 60 dB | 73.9 dB | slow_cold | met |
-| Settled-point error, receiver | at most 1 mV | 357 mV | slow_cold | missed |
-| Settled-point amplitude, receiver | at most 1% | 1.28% | fast_hot | missed |
-| VRECT drift over the last 100 cycles, receiver | at most 0.25 mV | 6.6 mV | slow_cold | missed |
-| Settled-point error, regulation | at most 1 mV | 368 mV | tt | missed |
-| Settled-point amplitude, regulation | at most 1% | 3.7% | slow_cold | missed |
-| VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 24.9 mV | slow_cold | missed |
+| VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.979 V | slow_cold | missed |
+| PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 188 ns | fast_hot | missed |
+| Start from rest to VRECT = 1.05 V at 650 mV (`startup`) | at most 3 us | not reached in 3.2 us | slow_cold | missed |
+| Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.00 V | slow_cold | met |
+| Limiter leakage at 1.35 V (`limiter`) | at most 1 uA | 0.28 uA | fast_hot | met |
+| Limiter leakage at 1.5 V, tt (`limiter`) | at most 0.3 uA | 0.13 uA | tt | met |
+| Least VREG on 10-100-10 uA steps (`load_step`) | at least 0.87 V | 0.893 V | tt | met |
+| LDO DC loop gain (`regulator_loop`) | at least 60 dB | 74.1 dB | slow_cold | met |
+| VREG at VRECT 1.00 V, 100 uA (`regulator_loop`) | at least 0.97 V | 0.9935 V | fast_hot | met |
+| Settled-point error, receiver | at most 1 mV | 43.2 mV | tt | missed |
+| Settled-point amplitude, receiver | at most 1% | 1.15% | slow_cold | missed |
+| VRECT drift over the last 100 cycles, receiver | at most 0.25 mV | 2.41 mV | fast_hot | missed |
+| Settled-point error, regulation | at most 1 mV | 26.9 mV | fast_hot | missed |
+| Settled-point amplitude, regulation | at most 1% | 1.28% | slow_cold | missed |
+| VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 5.0 mV | slow_cold | missed |
 
-The carrier rows (`receiver`, `regulation`, `wakeup`, `startup`) were run again with
-`signoff sim` at each corner on the same netlists, after the carrier benches moved
-to 200-cycle final runs, with two of the six mismatch samples of `regulation`. The
-figures at tt vary from run to run, because the search at 650 mV does not settle
-(the lowest VREG was 0.767 V in one run and 0.468 V in another). The present
-rectifier settles its bias nodes over hundreds of cycles after the carrier starts,
-so no point settles within the 200 cycles, and it does not start from rest. At
-700 mV and 100 uA the receiver bench gives VRECT of 1.118 V (tt), 0.907 V
-(slow_cold) and 1.073 V (fast_hot), an efficiency of 45.5%, 40.3% and 39.5%, and an
-input of 982 Ohm in parallel with 5.09 pF at tt, for which the source needs
-96.6 mV. The limiter deck was also run again after its feed was raised from 1 mA
-to 1.2 mA, so that the limiter itself carries 1 mA beside the rectifier's leakage.
-Every open item, with its reason, is listed in `signoff/pending`.
+At 700 mV and 100 uA the receiver bench gives VRECT of 1.13 to 1.16 V and an
+efficiency of 35.3% (tt), 37.5% (slow_cold) and 32.5% (fast_hot). The rectifier's
+bias nodes recover over about 1500 carrier cycles after a carrier starts and
+follow a step of VRECT only partly, so the benches' settled points are a few
+millivolts off, and at slow_cold the 650 mV point was read while VRECT still fell.
+The rectifier with its antenna fixture alone, held at VRECT = 1.03 V with 650 mV at
+the pins after 2500 cycles, gives 118 uA at slow_cold, where the blocks and the
+load need 106 uA. From rest, the whole macro reaches VRECT = 1.05 V in 2.64 us
+at tt and 2.02 us at fast_hot (`make startup-corners`, recorded in
+`signoff/startup_corners.md`) but only 0.60 V in 2.5 us at slow_cold. Every open
+item is listed in `signoff/pending`.
+
+The run took 39 min wall and 137 CPU-min on this 8-core machine, while two
+start-up runs and some deck runs shared it. The CPU time of each carrier bench
+in that run is given below, from its `phases.log`. The decks took 3 to 58 CPU-s
+each, the planted faults about 3 CPU-min, and `signoff/rectifier.toml` about
+4 CPU-min.
+
+| Bench | tt | slow_cold | fast_hot | Each mismatch sample |
+|---|---|---|---|---|
+| `receiver` | 3.9 min | 4.1 min | 3.5 min | |
+| `regulation` | 7.6 min | 7.9 min | 7.4 min | 7.0 to 8.2 min |
+| `wakeup` | 4.9 min | 4.5 min | 4.0 min | |
+| `startup` | | 18.1 min | | |
 
 ## 3. Use
 
