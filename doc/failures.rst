@@ -121,9 +121,25 @@ of well under a microampere restore them over about 1500 cycles. At tt with
 VRECT held at 1.03 V the current reads 36 uA after 50 cycles, 70 uA after 400
 and 112 uA after 1500, against 118 uA settled. Four times the decoupling on BN1
 and twice its feed changed the recovery by a few percent. Steps of VD1 or VRECT
-while the carrier runs are carried by the decoupling. This is not fixed. The
-carrier benches hand the rectifier's settled state to the macro instead of
-starting the macro's carrier from rest.
+while the carrier runs are carried only partly by the decoupling (2.16). BN2 is
+now decoupled half to VD1 and half to VRECT, so it moves with three quarters of a
+VRECT step, as X and Y do. This is not fixed. The carrier benches hand the
+rectifier's searched state to the macro instead of starting the macro's carrier
+from rest.
+
+1.10 Slow start from rest at slow_cold
+--------------------------------------
+
+With its NMOS biases fed from VRECT, the rectifier with the tuning cell and the
+limiter alone, on a 650 mV source of 103.5 mV and 200 kOhm of load, reached
+VRECT = 1.05 V from rest in 2.75 us at slow_cold, 2.0 us at tt and 2.0 us at
+fast_hot. The whole macro on the drawn core starts more slowly: at slow_cold,
+VRECT reached 0.27 V after 2 us with the source taken from a short held run
+(89 mV), and 0.60 V after 2.5 us with the source taken after the biases had
+recovered (about 94 mV). At tt and fast_hot the macro reaches 1.05 V in 2.64 and
+2.02 us. The difference at slow_cold between the rectifier alone and the macro
+has not been traced; the blocks' draw while the reference starts and the
+extracted core's parasitics are the candidates. Not fixed.
 
 2. Measurements and carrier runs
 ================================
