@@ -29,9 +29,8 @@ The bias nodes are decoupled to the rails they follow. The stage-2 NMOS sit in a
 isolated p-well tied to VD1, which removes their body effect. C_P is 64 pF a side,
 and the storage node VRECT holds 83 pF of MIM and 170 pF of thick-oxide gate.
 
-VRECT supplies a shunt limiter (a PMOS and NMOS diode stack mirrored onto the gate of a
-shunt NMOS), a MOS-only
-self-biased reference (VREF about 0.80 V, 4-bit trim, two 200 nA bias sinks and a
+VRECT supplies a shunt limiter (a PMOS and NMOS diode stack mirrored onto the gate
+of a shunt NMOS), a MOS-only self-biased reference (VREF about 0.80 V, 4-bit trim, two 200 nA bias sinks and a
 settled flag), a capless LDO with a two-stage Miller error amplifier and a PMOS
 pass device (W/L 1000, C_L 19.8 pF), and a power-on reset that compares VREG x 0.87
 with VREF, gated by the reference's settled flag and by PD.
