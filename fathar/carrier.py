@@ -300,8 +300,11 @@ class Rectifier(Bench):
         self.command("destroy all")
         self.command(f"alter vhold dc={vrect}")
         self.command("alter vamplitude dc=0")
-        self.command("save time v(rfp) v(rfn) v(vrect) i(vhold) i(vmeter_xlimiter) lantennap#branch "
-                     + " ".join(f"v({node})" for node in self.nodes))
+        self.command("save time v(rfp) v(rfn) v(vrect) i(vhold) i(vmeter_xlimiter) lantennap#branch")
+        # Saves add up. A save line of some 2000 characters once failed with a parse error that the same line
+        # passed in another run, so the node list goes in short lines.
+        for at in range(0, len(self.nodes), 10):
+            self.command("save " + " ".join(f"v({node})" for node in self.nodes[at:at + 10]))
         self.command("delete all")
         self.command(f"alter vamplitude dc={source}")
         self.now = RECTIFIER_SWITCH_ON
