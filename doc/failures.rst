@@ -327,6 +327,15 @@ came out at 89 mV at slow_cold against about 100 mV settled, and the start ran o
 a weaker carrier than the settled point. The held run now warms up for 1500
 cycles.
 
+2.19 A long save line that failed once
+--------------------------------------
+
+The search saved its node list with one save line of some 2000 characters. In one
+clean-clone run the wake-up bench at tt stopped on it with "missing }", where an
+earlier run of the same commit had passed the same line. The list now goes in
+lines of ten nodes, and the receiver and wake-up benches at tt give the same
+figures as before.
+
 3. Regulator
 ============
 
