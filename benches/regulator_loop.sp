@@ -124,25 +124,27 @@ foreach target $vdd_value 1.10
   * each op opens a new plot, so the secant keeps its values in variables
   let v0 = v(VRECT)
   set v0_text = "$&v0"
-  set s0_text = "$source_text"
-  let s1 = $s0_text + 2 * ($target - $v0_text)
-  set s1_text = "$&s1"
-  repeat 6
-    if abs($v0_text - $target) < 0.002
-      break
+  if abs($v0_text - $target) > 0.002
+    set s0_text = "$source_text"
+    let s1 = $s0_text + 2 * ($target - $v0_text)
+    set s1_text = "$&s1"
+    repeat 6
+      if abs($v0_text - $target) < 0.002
+        break
+      end
+      alter Vsup dc = $s1_text
+      op
+      let v1 = v(VRECT)
+      set v1_text = "$&v1"
+      let s2 = $s1_text + ($target - $v1_text) * ($s1_text - $s0_text) / ($v1_text - $v0_text)
+      set s0_text = "$s1_text"
+      set v0_text = "$v1_text"
+      set s1_text = "$&s2"
     end
-    alter Vsup dc = $s1_text
+    set source_text = "$s0_text"
+    alter Vsup dc = $source_text
     op
-    let v1 = v(VRECT)
-    set v1_text = "$&v1"
-    let s2 = $s1_text + ($target - $v1_text) * ($s1_text - $s0_text) / ($v1_text - $v0_text)
-    set s0_text = "$s1_text"
-    set v0_text = "$v1_text"
-    set s1_text = "$&s2"
   end
-  set source_text = "$s0_text"
-  alter Vsup dc = $source_text
-  op
   let vreg_now = v(VREG)
   let vrect_error = abs(v(VRECT) - $target)
   let tail_now = min(v(xdut.tail_ref), v(xdut.tail_fb))
