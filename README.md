@@ -135,7 +135,9 @@ at tt and 2.02 us at fast_hot (`make startup-corners`, recorded in
 item is listed in `signoff/pending`.
 
 The run took 39 min wall and 137 CPU-min on this 8-core machine, while two
-start-up runs and some deck runs shared it. The CPU time of each carrier bench
+start-up runs and some deck runs shared it. A second clean-clone run of commit
+1730b8d, alone on the machine, took 38 min wall and 128 CPU-min, gave the same
+carrier figures, and stopped on one wake-up run at tt (doc/failures.rst 2.19). The CPU time of each carrier bench
 in that run is given below, from its `phases.log`. The decks took 3 to 58 CPU-s
 each, the planted faults about 3 CPU-min, and `signoff/rectifier.toml` about
 4 CPU-min.
