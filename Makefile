@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: check test layout extracted signoff pending receiver regulation wakeup startup startup-corners crossings lock clean
+.PHONY: check test layout extracted signoff pending receiver regulation wakeup startup power-good-corners montecarlo crossings lock clean
 
 # ----------------------------------------------------------------------------
 # Test
@@ -23,10 +23,16 @@ check: test layout extracted signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed
+# whole once all have ended: the macro's last run leaves most cores idle while
+# the drawn core's checks need them.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; $(MAKE) --no-print-directory pending; exit $$status
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -53,14 +59,24 @@ extracted: layout
 receiver regulation wakeup startup:
 	$(SIGNOFF) sim -j 1 --samples 0 --out build/bench/$@ signoff/fathar.toml $@ --corner tt
 
-# Start from rest at the corners that CI leaves out, recorded in signoff/startup_corners.md.
-# A missed row is a result here, so the table script alone decides whether every figure came out.
-startup-corners:
+# Whole macro from rest to power-good at every corner, outside CI, recorded in
+# signoff/power_good_corners.md. A missed level is a result here, so the table
+# script alone decides whether every figure came out.
+power-good-corners:
 	mkdir -p build/bench
-	-$(SIGNOFF) sim -j 2 --out build/bench/startup-corners signoff/fathar.toml startup --corner tt,fast_hot \
-	  > build/bench/startup-corners.log
-	$(PYTHON) benches/startup_corners.py build/bench/startup-corners.log > build/bench/startup_corners.md
-	mv build/bench/startup_corners.md signoff/startup_corners.md
+	-$(SIGNOFF) sim -j 3 --out build/bench/power-good signoff/fathar.toml power_good --corner tt,slow_cold,fast_hot \
+	  > build/bench/power-good.log
+	$(PYTHON) benches/power_good_table.py build/bench/power-good.log > build/bench/power_good_corners.md
+	mv build/bench/power_good_corners.md signoff/power_good_corners.md
+
+# Regulation with 50 mismatch samples at tt, outside CI, recorded in
+# signoff/montecarlo.md
+montecarlo:
+	mkdir -p build/bench
+	-$(SIGNOFF) sim -j 3 --out build/bench/montecarlo signoff/fathar.toml regulation --corner tt --samples 50 \
+	  > build/bench/montecarlo.log
+	$(PYTHON) benches/montecarlo_table.py build/bench/montecarlo/spec/regulation > build/bench/montecarlo.md
+	mv build/bench/montecarlo.md signoff/montecarlo.md
 
 # Block decks at the corner crossings, outside CI. The results page keeps the
 # failures, and the target fails with the run.

@@ -63,6 +63,8 @@ set gm_least = 1e9
 set dc_least = 1e9
 set dc_low_least = 1e9
 set faults = 0
+set off_point = none
+set off_flag = 0
 set tail_value = -1
 let vdd_now = vdd_corner
 set vdd_value = "$&vdd_now"
@@ -92,6 +94,14 @@ foreach bit 3 2 1 0
   alter RT{$bit}L = $&low
 end
 echo "trim_code = $trim_code"
+
+* Later points start by Newton from the last solution, and by the transient
+* start only if that fails. A loop that oscillates has no settled end to a
+* transient start, but its DC point is the same as a stable loop's and Newton
+* finds it from the trimmed one. Gmin and source stepping are left out, since
+* at slow_cold with best-case passives they ended on the reference's
+* zero-current state.
+optran 1 0 0 20n 15u 2u
 
 * ----------------------------------------------------------------------------
 * Loop at vdd and at 1.10 V
@@ -152,7 +162,8 @@ foreach target $vdd_value 1.10
   echo "vreg_{$supply}_100u_v = $&vreg_now"
   echo "vrect_{$supply}_100u_v = $&v(VRECT)"
   if (abs(vreg_now - 1.0) > 0.03) or (vrect_error > 0.01) or (v(READY) lt 0.5 * $target)
-    echo "error: VREG, VRECT or READY off at the $supply supply and 100 uA"
+    set off_point = "$supply"
+    set off_flag = 1
     let count = $faults + 1
     set faults = "$&count"
   end
@@ -173,7 +184,7 @@ foreach target $vdd_value 1.10
 
     * return ratio; its phase is anchored where |T| is 40 dB, because at
     * very low frequency the finite rejection of the pair, not the loop,
-    * sets T
+    * sets T. A loop whose gain never reaches 40 dB is anchored at 0.1 Hz.
     ac dec 20 0.1 1G
     let t = v(xdut.fb) / (v(VREFI) - v(xdut.fb))
     let tmag = db(t)
@@ -203,6 +214,9 @@ foreach target $vdd_value 1.10
       set faults = "$&count"
     end
 
+    if fc > 0 & f40 < 0
+      let f40 = 0.1
+    end
     if f40 > 0 & fc > 0
       let unwrap40 = 1e9
       let wrap40 = 1e9
@@ -212,9 +226,13 @@ foreach target $vdd_value 1.10
       let tfix = tph - unwrap40 + wrap40
       meas ac phase_c find tfix at=fc
       meas ac f180 when tfix=-180 fall=1
+      * a crossover phase above zero has turned past -360 degrees, so the
+      * loop is unstable and its margin is printed below zero
+      if phase_c > 0
+        let phase_c = phase_c - 360
+      end
       let pm = 180 + phase_c
-      * a crossover phase above zero is no stable loop and counts as a fault
-      if phase_c < 0 & unwrap40 < 1e8 & wrap40 < 1e8
+      if unwrap40 < 1e8 & wrap40 < 1e8 & phase_c < 1e8
         echo "crossover_{$supply}_{$load}u_hz = $&fc"
         echo "pm_{$supply}_{$load}u_deg = $&pm"
         if pm < $pm_least
@@ -283,7 +301,19 @@ if $faults = 0
     echo "gain_margin_db = $gm_least"
   end
 else
-  echo "regulator_loop: $faults check(s) failed, no phase margin reported"
+  * A least margin already below the specification's 45 degrees can only fall
+  * with the points that a failed check left out, so it is printed; any other
+  * failed check voids the run.
+  if $pm_least < 45
+    echo "phase_margin_deg = $pm_least"
+    echo "regulator_loop: $faults check(s) failed after a margin below 45 degrees; the off point is $off_point"
+  else
+    if $off_flag = 0
+      echo "regulator_loop: $faults check(s) failed, no phase margin reported"
+    else
+      echo "error: VREG, VRECT or READY off at the $off_point supply and 100 uA"
+    end
+  end
 end
 .endc
 

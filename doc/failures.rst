@@ -127,6 +127,36 @@ VRECT step, as X and Y do. This is not fixed. The carrier benches hand the
 rectifier's searched state to the macro instead of starting the macro's carrier
 from rest.
 
+The kick comes from the DC levels that the pins and X/Y take with the carrier
+off. An operating point with VRECT held at 1.03 V and no carrier leaves the pins
+at 0.50 V at tt (0.02 V at slow_cold, 0.57 V at fast_hot), where the leakage of
+the stage-1 switches puts them, against a carrier-on mean of about 0.33 V, and
+X/Y at VRECT against about 0.85 V. The coupled gates take that step within a few
+cycles and pass its charge to their bias node through the 20 kOhm bleeds. The
+bias node then recovers at the rate its replica allows: each gate carries
+C_c + C_g of about 4 pF, so a bias node carries about 8.5 pF, and its time
+constant is that capacitance times n V_T over the replica's current, about
+0.3 us for 1 uA even in the replica's fast direction, and the feed resistor's
+RC (1.5 to 4 us) in the slow one. A recovery within 100 cycles needs about
+3 uA a bias node, some 12 uA in all, which costs the efficiency at fast_hot
+more than its 2.5-point margin above 30%.
+
+A design attempt with three times the replicas' current (replicas three times
+wider at the same current density, feeds of a third of the resistance), on the
+rectifier with the tuning cell and the limiter, the antenna fixture's 93.5 mV
+source and VRECT held at 1.03 V from a carrier-off start (schematic core): at tt
+the current after 700 and 1400 cycles was 51.0 and 55.7 uA against 23.8 and
+40.8 uA as drawn, and BN1 0.4658 and 0.4698 V against 0.4362 and 0.4588 V; at
+fast_hot the current was within 1 uA of its 1400-cycle value after 600 cycles.
+At slow_cold BN2 was still rising 2.6 mV every 100 cycles after 1400 cycles,
+because there it hangs near VRECT on its feed alone. Tripling BN1 alone, or BN2
+and BP2 alone, left the other nodes as slow as drawn. On BN1 and BN2 alone the
+change costs about 7 uA at fast_hot and 700 mV (the feeds' current at VRECT =
+1.15 V), which by estimate, not by a run, takes the efficiency there from 32.5%
+to about 30.6%. It was not taken into the drawn core, since it does not bring the
+settle rows within their limits at slow_cold and leaves no margin on efficiency.
+Not fixed; the settle, amplitude and drift rows stay pending.
+
 1.10 Slow start from rest at slow_cold
 --------------------------------------
 
@@ -138,8 +168,31 @@ VRECT reached 0.27 V after 2 us with the source taken from a short held run
 (89 mV), and 0.60 V after 2.5 us with the source taken after the biases had
 recovered (about 94 mV). At tt and fast_hot the macro reaches 1.05 V in 2.64 and
 2.02 us. The difference at slow_cold between the rectifier alone and the macro
-has not been traced; the blocks' draw while the reference starts and the
-extracted core's parasitics are the candidates. Not fixed.
+is not the blocks': fed a VRECT ramp from 0 to 1.1 V over 4 us at slow_cold,
+the reference, LDO, reset and limiter draw 0.6 to 5.9 uA, the LDO holding VREG
+near 0 V until READY. The extracted core with the tuning cell and the limiter
+alone, from rest on the bench's 94.5 mV source and 1 MOhm of load, reaches
+0.713 V at 3 us at slow_cold, as the macro does (0.711 V). The earlier run
+above differed in its source (103.5 mV) and its schematic core; which of the two
+makes the gap was not separated.
+
+The start is set by the NMOS biases, which lag VRECT by the feed's RC: at
+slow_cold BN1 is 0.27 V when VRECT is 0.71 V at 3 us. Three attempts on the
+extracted core alone (same run as above):
+
+- the drawn core as it is, NMOS biases fed from VRECT through 500 and
+  125 kOhm: 0.713 V at 3 us;
+- BN1 and BN2 with three times the feed current and replica width: 0.831 V at
+  3 us (tt reaches 1.05 V in 2.3 us, fast_hot in 2.1 us);
+- BN1 with five times and BN2 with three times: 0.846 V at 3 us.
+
+During the first 0.5 us all three charge C_S at the same rate, about 58 uA,
+before any bias has risen. With ideal biases present from the first cycle the
+plan's review measured 2.26 us through the same antenna, so the row needs biases
+that lead VRECT, which only a rail of its own (the auxiliary pump that failure
+1.5 records) would give; the faster feeds cost the efficiency margin at
+fast_hot (1.9) and still miss 1.05 V at 3 us. The row startup_time stays
+pending with the drawn core's 0.75 V at 3.2 us.
 
 2. Measurements and carrier runs
 ================================
@@ -335,6 +388,24 @@ clean-clone run the wake-up bench at tt stopped on it with "missing }", where an
 earlier run of the same commit had passed the same line. The list now goes in
 lines of ten nodes, and the receiver and wake-up benches at tt give the same
 figures as before.
+
+2.20 A faulted loop that voids its own run
+-----------------------------------------
+
+With the Miller-capacitor fault planted, the loop deck's transient operating
+points at tt and fast_hot stopped with "timestep too small", because the
+oscillating loop has no settled end, and signoff counted those runs as errors,
+not as a caught fault. The deck now takes every operating point after the first
+by Newton from the last solution, with the transient start as the fallback.
+Gmin and source stepping were tried as further fallbacks, but at ss with
+best-case passives they ended on the reference's zero-current state and gave a
+loop gain of -174 dB, so they are left out. A crossover phase that has turned
+past -360 degrees gives a margin below zero, and a least margin already below
+45 degrees is printed even when a later check of the run fails, since the
+points left out could only lower it. The good loop gives the same figures as
+before (71.77 to 72.0 deg, 74.1 dB, 0.9935 V at 1.00 V), and the faulted one
+fails at every corner (0.9 deg at tt, 5.7 deg at slow_cold, 9.1 deg at
+fast_hot).
 
 3. Regulator
 ============

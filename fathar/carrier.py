@@ -630,10 +630,10 @@ class Receiver(Bench):
     # Start from rest
     # ------------------------------------------------------------------------
 
-    def start_from_rest(self, source, load_ohms, level, limit, chunk=0.25e-6):
-        """Every node at 0 V and PD low, the carrier switched on at SWITCH_ON, run until VRECT passes level or for
-        limit after the switch-on. Returns the time to level (None if not reached), the last VRECT and the run's
-        length after the switch-on."""
+    def start_from_rest(self, source, load_ohms, level, limit, chunk=0.25e-6, node="v(vrect)", saved=()):
+        """Every node at 0 V and PD low, the carrier switched on at SWITCH_ON, run until node passes level or for
+        limit after the switch-on. Returns the time to level (None if not reached), the node's last value and the
+        run's length after the switch-on."""
         self.command("destroy all")
         self.command("alter rhold 1e12")
         self.command("alter vhold dc=0")
@@ -641,7 +641,7 @@ class Receiver(Bench):
         self.command("alter vpdhigh dc=0")
         self.set_trim(self.code)
         self.command(f"alter vamplitude dc={source}")
-        self.command("save time v(vrect) v(vreg)")
+        self.command(" ".join(["save time v(vrect) v(vreg)", *(name for name in (node, *saved) if name not in ("v(vrect)", "v(vreg)"))]))
         self.command("delete all")
         end = SWITCH_ON + limit
         self.now = SWITCH_ON
@@ -651,16 +651,17 @@ class Receiver(Bench):
             self.now = min(self.now + chunk, end)
             self.command("delete all")
             self.command(f"stop when time > {self.now!r}")
-            self.command(f"stop when v(vrect) > {level!r}")
+            self.command(f"stop when {node} > {level!r}")
             self.command("resume")
-            time, vrect = self.vector("time"), self.vector("v(vrect)")
-            self.session.note(f"start: VRECT {vrect[-1]:.4f} V at {(time[-1] - SWITCH_ON) * 1e6:.3f} us after the switch-on")
-            if vrect[-1] > level:
+            time, watched = self.vector("time"), self.vector(node)
+            self.session.note(f"start: VRECT {self.vector('v(vrect)')[-1]:.4f} V, {node} {watched[-1]:.4f} V at "
+                              f"{(time[-1] - SWITCH_ON) * 1e6:.3f} us after the switch-on")
+            if watched[-1] > level:
                 break
             if time[-1] < self.now - PERIOD and abs(time[-1] - end) > PERIOD:
-                raise BenchError(f"the start-up run stopped at {time[-1]:.4g} s with VRECT at {vrect[-1]:.4g} V")
-        reached = measure.rise_time(time, vrect, level, SWITCH_ON)
-        return reached, float(vrect[-1]), float(time[-1] - SWITCH_ON)
+                raise BenchError(f"the start-up run stopped at {time[-1]:.4g} s with {node} at {watched[-1]:.4g} V")
+        reached = measure.rise_time(time, watched, level, SWITCH_ON)
+        return reached, float(watched[-1]), float(time[-1] - SWITCH_ON)
 
 
 def _slope(history, steepest=-3e-3, flattest=-0.2e-3):
