@@ -235,7 +235,7 @@ were made beside the project. The following table lists what they showed.
      - The NMOS biases are fed from VRECT and the PMOS biases rest at VSS, so
        the switches are biased from the first cycles. A pump from the pins
        alone was tried and dropped (failures 1.5)
-     - row startup_time (``startup`` at slow_cold), ``make startup-corners``
+     - row startup_time (``startup`` at slow_cold), ``make power-good-corners``
    * - E3
      - The start-up ladder could not fail on its load
      - Serious
@@ -319,7 +319,7 @@ start-up.
      - Serious
      - The free start runs at slow_cold alone in CI, and the other corners are
        a recorded run
-     - ``make startup-corners``
+     - ``make power-good-corners``
    * - A5
      - A bench that exits on a missed acceptance loses its figures
      - Serious

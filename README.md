@@ -157,9 +157,10 @@ The commands below cover normal work:
 |---|---|
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
 | `make regulation`, `make wakeup`, `make startup` | the other carrier benches at the typical corner |
-| `make startup-corners` | the start from rest at tt and fast_hot, recorded in `signoff/startup_corners.md` |
+| `make power-good-corners` | the whole macro from rest to PG at every corner, recorded in `signoff/power_good_corners.md` |
+| `make montecarlo` | `regulation` at tt with 50 mismatch samples, each trimmed, recorded in `signoff/montecarlo.md` |
 | `make layout`, `make extracted` | the drawn core's GDS and its extracted netlist with the fingers joined, under `build/` |
-| `make check` | pytest, the layout and its extraction, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make check` | pytest, the layout and its extraction, then `signoff run` on every configuration in `signoff/` side by side (each log printed whole when all have ended), then the open items |
 | `make crossings` | the shortest deck of each block at the corner crossings of `crossings/crossings.toml`, outside CI, with its results in `doc/crossings.rst` |
 
 All of them need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
@@ -207,16 +208,19 @@ wall and CPU time of every step to `phases.log` in its run folder.
 The `startup` bench starts the macro from rest (every node at 0 V, PD low) on a
 650 mV carrier with 10 kOhm at VREG, and stops when VRECT reaches 1.05 V or 3.2 us
 after the carrier start. The source amplitude comes from a short held run of the
-rectifier at VRECT = 1.05 V. CI judges it at slow_cold, and `make startup-corners`
-records tt and fast_hot in `signoff/startup_corners.md`. The measurements in
+rectifier at VRECT = 1.05 V. CI judges it at slow_cold. The `power_good` bench,
+which no row reads, runs the same start until PG rises and records VRECT, READY,
+VREG and PG times; `make power-good-corners` runs it at every corner. The measurements in
 `fathar/measure.py` have pytest cases on synthetic waveforms in `tests/`.
 
 The block decks feed the reference, LDO and reset from a source through 2 kOhm
 onto the rectifier cell and use the reference cell itself, whose trim is placed
 at the corner (the code nearest VREF = 0.8 V) in the loop, load-step and reset
-decks. Their operating points come from a 15 us start-up with the supplies ramped,
-because gmin and source stepping do not converge on the reference together with
-the LDO.
+decks. Their first operating point comes from a 15 us start-up with the supplies
+ramped, because gmin and source stepping do not converge on the reference
+together with the LDO. The loop deck takes each later point by Newton from the
+last one, so that an unstable loop, which never settles in a transient start,
+still gets its margin printed.
 
 The design failures met so far are kept in `doc/failures.rst`, and the review
 findings with the run that covers each in `doc/design_review.rst`.
