@@ -56,8 +56,12 @@ extracted: layout
 # Design runs
 # ----------------------------------------------------------------------------
 
-receiver regulation wakeup startup:
+receiver regulation wakeup:
 	$(SIGNOFF) sim -j 1 --samples 0 --out build/bench/$@ signoff/fathar.toml $@ --corner tt
+
+# the start from rest has a configuration of its own, with slow_cold alone
+startup:
+	$(SIGNOFF) sim -j 1 --out build/bench/$@ signoff/startup.toml $@
 
 # Whole macro from rest to power-good at every corner, outside CI, recorded in
 # signoff/power_good_corners.md. A missed level is a result here, so the table

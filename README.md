@@ -156,7 +156,8 @@ The commands below cover normal work:
 | Command | What it does |
 |---|---|
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
-| `make regulation`, `make wakeup`, `make startup` | the other carrier benches at the typical corner |
+| `make regulation`, `make wakeup` | the other carrier benches at the typical corner |
+| `make startup` | the start from rest at slow_cold (`signoff/startup.toml`) |
 | `make power-good-corners` | the whole macro from rest to PG at every corner, recorded in `signoff/power_good_corners.md` |
 | `make montecarlo` | `regulation` at tt with 50 mismatch samples, each trimmed, recorded in `signoff/montecarlo.md` |
 | `make layout`, `make extracted` | the drawn core's GDS and its extracted netlist with the fingers joined, under `build/` |
@@ -208,7 +209,10 @@ wall and CPU time of every step to `phases.log` in its run folder.
 The `startup` bench starts the macro from rest (every node at 0 V, PD low) on a
 650 mV carrier with 10 kOhm at VREG, and stops when VRECT reaches 1.05 V or 3.2 us
 after the carrier start. The source amplitude comes from a short held run of the
-rectifier at VRECT = 1.05 V. CI judges it at slow_cold. The `power_good` bench,
+rectifier at VRECT = 1.05 V. CI judges it at slow_cold, in `signoff/startup.toml`,
+a configuration of its own that `make check` runs beside `signoff/fathar.toml`:
+at about 18 CPU-min it is the longest single run, and in `fathar.toml` it would
+start only after every row of the specification had its runs. The `power_good` bench,
 which no row reads, runs the same start until PG rises and records VRECT, READY,
 VREG and PG times; `make power-good-corners` runs it at every corner. The measurements in
 `fathar/measure.py` have pytest cases on synthetic waveforms in `tests/`.
