@@ -33,7 +33,7 @@ def run():
     time = receiver.vector("time") - carrier.SWITCH_ON
     signals = {name: receiver.vector(f"v({name})") for name in ("vrect", "vreg", "pg", "ready")}
     kept = time >= 0
-    grid = np.arange(0, time[-1], SAMPLE)
+    grid = np.append(np.arange(0, time[-1], SAMPLE), time[-1])
     table = np.column_stack([grid * 1e6] + [np.interp(grid, time[kept], signals[name][kept]) for name in ("vrect", "vreg", "pg")])
     np.savetxt(corner.folder / "start.csv", table, delimiter=",", fmt="%.5g", header="time_us,vrect_v,vreg_v,pg_v", comments="")
 
