@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: check test layout extracted signoff pending receiver regulation wakeup startup power-good-corners montecarlo crossings lock clean
+.PHONY: check test layout extracted signoff pending receiver regulation wakeup startup power-good-corners montecarlo curves crossings plots lock clean
 
 # ----------------------------------------------------------------------------
 # Test
@@ -78,12 +78,29 @@ montecarlo:
 	$(PYTHON) benches/montecarlo_table.py build/bench/montecarlo/spec/regulation > build/bench/montecarlo.md
 	mv build/bench/montecarlo.md signoff/montecarlo.md
 
+# Rectifier and limiter against load at tt, outside CI, recorded in
+# signoff/load_curves.md. The page keeps the points that failed, and the
+# target fails with the run.
+curves:
+	@mkdir -p build/bench; status=0; \
+	$(SIGNOFF) sim -j 1 --samples 0 --out build/bench/load-curves signoff/fathar.toml load_curves --corner tt \
+	  > build/bench/load-curves.log || status=$$?; \
+	$(PYTHON) benches/load_curves_table.py build/bench/load-curves/spec/load_curves/tt > build/bench/load_curves.md \
+	  && mv build/bench/load_curves.md signoff/load_curves.md || status=1; \
+	exit $$status
+
 # Block decks at the corner crossings, outside CI. The results page keeps the
 # failures, and the target fails with the run.
 crossings:
 	@status=0; $(SIGNOFF) run crossings/crossings.toml -j 2 || status=$$?; \
 	$(PYTHON) crossings/table.py build/signoff/crossings doc/crossings.rst || status=1; \
 	exit $$status
+
+# PNGs for the datasheet from the runs of make curves, make power-good-corners
+# and make check, outside CI. Needs matplotlib and KLayout's Python module.
+plots:
+	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) layout/picture.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -226,6 +226,14 @@ foreach target $vdd_value 1.10
       let tfix = tph - unwrap40 + wrap40
       meas ac phase_c find tfix at=fc
       meas ac f180 when tfix=-180 fall=1
+      * return ratio at vdd and 100 uA kept for the datasheet's plot
+      if $target = $vdd_value
+        if $load = 100
+          set wr_singlescale
+          set wr_vecnames
+          wrdata loop_gain.txt tmag tfix
+        end
+      end
       * a crossover phase above zero has turned past -360 degrees, so the
       * loop is unstable and its margin is printed below zero
       if phase_c > 0
