@@ -71,7 +71,7 @@ def save(figure, name):
 # ----------------------------------------------------------------------------
 
 def curves(points_path, fits_path):
-    points = columns(points_path, ("amplitude_mv", "load_ua", "vrect_v", "delivered_ua", "efficiency_pct"))
+    points = columns(points_path, ("amplitude_mv", "load_ua", "vrect_v", "efficiency_pct"))
     fits = columns(fits_path, ("amplitude_mv", "open_circuit_v", "resistance_ohm"))
     amplitudes = sorted(set(points["amplitude_mv"]))
 
@@ -79,7 +79,7 @@ def curves(points_path, fits_path):
     for amplitude in amplitudes:
         colour = COLOURS.get(f"{amplitude:.0f}", "black")
         chosen = (points["amplitude_mv"] == amplitude) & np.isfinite(points["vrect_v"])
-        axis.plot(points["delivered_ua"][chosen], points["vrect_v"][chosen], "o", color=colour,
+        axis.plot(points["load_ua"][chosen], points["vrect_v"][chosen], "o", color=colour,
                   label=f"{amplitude:.0f} mV, transistors")
         fitted = np.flatnonzero(fits["amplitude_mv"] == amplitude)
         if fitted.size:
@@ -95,7 +95,7 @@ def curves(points_path, fits_path):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for amplitude in amplitudes:
         chosen = (points["amplitude_mv"] == amplitude) & np.isfinite(points["efficiency_pct"])
-        axis.plot(points["delivered_ua"][chosen], points["efficiency_pct"][chosen], "o-",
+        axis.plot(points["load_ua"][chosen], points["efficiency_pct"][chosen], "o-",
                   color=COLOURS.get(f"{amplitude:.0f}", "black"), label=f"{amplitude:.0f} mV")
     axis.axhline(30, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("Load current (uA)")

@@ -161,6 +161,8 @@ The commands below cover normal work:
 | `make layout`, `make extracted` | the drawn core's GDS and its extracted netlist with the fingers joined, under `build/` |
 | `make check` | pytest, the layout and its extraction, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make crossings` | the shortest deck of each block at the corner crossings of `crossings/crossings.toml`, outside CI, with its results in `doc/crossings.rst` |
+| `make curves` | VRECT and efficiency of the rectifier and limiter against load at 650, 700 and 900 mV, tt, recorded in `signoff/load_curves.md` |
+| `make plots` | the datasheet's PNGs in `doc/` from the runs of `make curves`, `make power-good-corners` and `make check`, with matplotlib |
 
 All of them need ngspice with its shared library, the IHP SG13G2 kit under `$PDK_ROOT`,
 Python 3 with NumPy and pytest, KLayout's Python module (`klayout`, from `$PYTHON_EXE`
@@ -219,7 +221,8 @@ because gmin and source stepping do not converge on the reference together with
 the LDO.
 
 The design failures met so far are kept in `doc/failures.rst`, and the review
-findings with the run that covers each in `doc/design_review.rst`.
+findings with the run that covers each in `doc/design_review.rst`. The datasheet is
+`doc/datasheet.rst`.
 
 ## 5. Layout
 
