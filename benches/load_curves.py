@@ -4,6 +4,7 @@
 
 import csv
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -166,6 +167,11 @@ def write(path, columns, rows):
 
 def main():
     corner = carrier.Corner.from_environment()
+    described = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True)
+    if described.returncode:
+        raise carrier.BenchError("git describe failed: " + described.stderr.strip())
+    (corner.folder / "commit.txt").write_text(described.stdout)
+
     with carrier.phase(corner, "whole bench"):
         rows, fits = run(corner)
     write(corner.folder / "load_curves.csv", COLUMNS, rows)

@@ -4,13 +4,16 @@
 
 import csv
 import re
-import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 POINTS = ("amplitude_mv", "load_ua", "vrect_v", "model_vrect_v", "limiter_ua", "pin_amplitude_mv", "input_power_uw",
           "efficiency_pct", "drift_mv", "amplitude_error_pct", "cycles", "status")
 FITS   = ("amplitude_mv", "open_circuit_v", "resistance_ohm", "largest_error_pct", "status")
+DIGITS = {"amplitude_mv": 0, "load_ua": 0, "vrect_v": 4, "model_vrect_v": 4, "limiter_ua": 3, "pin_amplitude_mv": 1,
+          "input_power_uw": 1, "efficiency_pct": 1, "drift_mv": 3, "amplitude_error_pct": 2, "cycles": 0,
+          "open_circuit_v": 4, "resistance_ohm": 0, "largest_error_pct": 2}
 
 
 def rows(path):
@@ -23,7 +26,14 @@ def rows(path):
     return found
 
 
+def shown(name, text):
+    if name not in DIGITS or not text:
+        return text
+    return f"{float(text):.{DIGITS[name]}f}"
+
+
 def table(names, entries):
+    entries = [{name: shown(name, entry.get(name, "")) for name in names} for entry in entries]
     widths = [max(len(name), *(len(entry.get(name, "")) for entry in entries)) for name in names]
     lines = ["| " + " | ".join(name.rjust(width) for name, width in zip(names, widths)) + " |",
              "|" + "|".join("-" * (width + 2) for width in widths) + "|"]
@@ -42,11 +52,11 @@ def cpu_minutes(folder):
     return float(found[1]) / 60
 
 
-def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True)
-    if done.returncode:
-        sys.exit("git describe failed: " + done.stderr.strip())
-    return done.stdout.strip()
+def commit(folder):
+    path = folder / "commit.txt"
+    if not path.is_file() or not path.read_text().strip():
+        sys.exit(f"{path} is missing or empty")
+    return path.read_text().strip()
 
 
 def main(folder):
@@ -58,14 +68,15 @@ def main(folder):
     print()
     print("# Fathar rectifier load curves")
     print()
-    print("Rectifier with the tuning cell and the limiter at tt, the rectifier from its extracted layout, run on")
-    print(f"commit {commit()} in {cpu_minutes(folder):.1f} CPU-min. VRECT carries a DC current load and runs free, and")
-    print("the points follow each other in one carrier run, each read once VRECT has moved by at most 0.25 mV between")
-    print("two 50-cycle windows with the pins within 1% of the stated amplitude, or after 1600 cycles. The source is")
-    print("rescaled between windows while the pins are more than 0.3% off. Figures are taken over the last 50 cycles,")
-    print("and the efficiency is VRECT times the load over the RF power into the pins, the limiter's current being a")
-    print("loss. model_vrect_v is the Thevenin line of fathar/model.py through the 10 and 100 uA points of the same")
-    print("amplitude.")
+    text = (f"Rectifier with the tuning cell and the limiter at tt, the rectifier from its extracted layout, run on "
+            f"commit {commit(folder)} in {cpu_minutes(folder):.1f} CPU-min. VRECT carries a DC current load and runs "
+            "free, and the points follow each other in one carrier run. Each is read once VRECT has moved by at most "
+            "0.25 mV between two 50-cycle windows with the pins within 1% of the stated amplitude, or after 1600 "
+            "cycles. The source is rescaled between windows while the pins are more than 0.3% off. Figures are taken "
+            "over the last 50 cycles, and the efficiency is VRECT times the load over the RF power into the pins, the "
+            "limiter's current being a loss. model_vrect_v is the Thevenin line of fathar/model.py through the 10 and "
+            "100 uA points of the same amplitude.")
+    print(textwrap.fill(text, 110))
     print()
     print(table(POINTS, points))
     print()
