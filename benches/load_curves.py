@@ -18,13 +18,13 @@ AMPLITUDES = (0.65, 0.70, 0.90)
 LOADS      = (10e-6, 30e-6, 60e-6, 100e-6, 150e-6)
 FIT_LOADS  = (10e-6, 100e-6)
 
-# held warm-up from rest, reading windows of a point and their most, in carrier cycles
-WARMUP     = 1500
-WINDOW     = 50
-MOST       = 32
+# held warm-up from rest and reading window, in carrier cycles
+WARMUP       = 1500
+WINDOW       = 50
+MOST_WINDOWS = 32
 
-# a point is settled when VRECT moves at most DRIFT_LIMIT between its last two windows, with the pins within
-# AMPLITUDE_LIMIT of the stated amplitude; the source is rescaled while they are off by more than RESCALE
+# A point is settled when VRECT moves at most DRIFT_LIMIT between its last two windows and the pins are within
+# AMPLITUDE_LIMIT of the stated amplitude. The source is rescaled while the pins are off by more than RESCALE.
 DRIFT_LIMIT     = 0.25e-3
 AMPLITUDE_LIMIT = 0.01
 RESCALE         = 0.003
@@ -61,7 +61,7 @@ class Loaded(carrier.Bench):
     def point(self, amplitude, load, source):
         """The load applied and the run continued window by window until VRECT and the pins settle."""
         self.command(f"alter iload dc={load!r}")
-        for window in range(1, MOST + 1):
+        for window in range(1, MOST_WINDOWS + 1):
             time = self.run_cycles(WINDOW)
             start, stop = measure.window(time, carrier.FREQUENCY, WINDOW)
             pins = self.pins(time, start, stop)

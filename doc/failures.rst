@@ -407,6 +407,20 @@ before (71.77 to 72.0 deg, 74.1 dB, 0.9935 V at 1.00 V), and the faulted one
 fails at every corner (0.9 deg at tt, 5.7 deg at slow_cold, 9.1 deg at
 fast_hot).
 
+2.21 Held search on a load curve
+--------------------------------
+
+The load curves were first taken with the carrier benches' held search, the hold
+standing for the load and the points following each other in one run (commit
+bcc42de). Eleven of the fifteen points at tt missed the accepted 1 mV and 1%
+within eight trials (up to 29.8 mV at 900 mV and 100 uA), because at 900 mV a
+reading moved by some 60 uA at one VRECT after the step before it, and the
+fitted source resistance at 900 mV came out as 67 Ohm. The curves now load VRECT
+with a DC current and let the rectifier run free, reading each point once VRECT
+moves by at most 0.25 mV between two 50-cycle windows. Every point settles so,
+the run takes 10.9 CPU-min against 14.9 for the search, and the Thevenin lines
+through 10 and 100 uA lie within 0.41% of every point.
+
 3. Regulator
 ============
 
