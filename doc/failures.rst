@@ -2,9 +2,9 @@
 .. failures.rst    Design failures met, with cause and fix
 .. ===========================================================================
 
-=====================
+======================
 Fathar design failures
-=====================
+======================
 
 Each entry below is a failure met while the first circuit was designed, with its
 cause and the fix that was kept. Figures come from schematic simulations.
@@ -390,7 +390,7 @@ lines of ten nodes, and the receiver and wake-up benches at tt give the same
 figures as before.
 
 2.20 A faulted loop that voids its own run
------------------------------------------
+------------------------------------------
 
 With the Miller-capacitor fault planted, the loop deck's transient operating
 points at tt and fast_hot stopped with "timestep too small", because the
