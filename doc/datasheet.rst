@@ -144,8 +144,8 @@ same extracted rectifier cell, which there only loads VRECT.
      - ``signoff sim`` of ``regulator_loop`` at tt, slow_cold and fast_hot
      - bcc42de
    * - PGOOD
-     - ``make power-good-corners``
-     - not recorded yet
+     - ``make power-good-corners``, its results page not yet committed
+     - 2a6a555
    * - MODEL
      - the model bench
      - not built yet
@@ -611,34 +611,48 @@ with a capped inrush. PG rises once VREG reaches about 0.95 V (VREF x 19/16) and
 falls again at about 0.90 V (VREF x 27/24). PG is held low while READY is low or
 PD is high.
 
-The start from rest on a 650 mV carrier with 10 kOhm at VREG gave the times in
-the following table (extracted core).
+The start from rest of the whole macro on a 650 mV carrier with 10 kOhm at VREG
+and PD low gave the times in the following table (extracted core, run PGOOD).
+Times are from the carrier's start, and PG is taken where it rises through 0.5 V.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 30 30 10
+   :widths: 16 21 21 21 21
 
    * - Corner
-     - VRECT = 1.05 V after the carrier start
-     - PG after the carrier start
-     - Run
+     - VRECT = 1.05 V
+     - READY
+     - VREG = 0.97 V
+     - PG
    * - tt
      - 2.64 us
-     - not recorded yet
-     - START, PGOOD
+     - 3.94 us
+     - 5.86 us
+     - 5.86 us
    * - slow_cold
-     - not reached in 3.2 us (0.75 V)
-     - not recorded yet
-     - CI, PGOOD
+     - 4.52 us
+     - 6.41 us
+     - 9.88 us
+     - 9.88 us
    * - fast_hot
      - 2.02 us
-     - not recorded yet
-     - START, PGOOD
+     - 2.76 us
+     - 3.92 us
+     - 3.92 us
 
-The time to PG on the model, which the specification binds, is pending with the
-model run (section 4.2). The model's duty-cycled sensor-load record is pending
-with it. The plot of VRECT, VREG and PG against time from rest waits for run
-PGOOD.
+The transistor runs assert PG within the 10 us that the specification sets on
+the model, with 0.12 us to spare at slow_cold. The row itself is judged on the
+model, whose run is pending (section 4.2), and so is the model's duty-cycled
+sensor-load record. VRECT reaches 1.05 V after 4.52 us at slow_cold, against the
+3 us of the design's start-up row. The earlier runs gave the same VRECT times at
+tt and fast_hot (run START) and 0.75 V after 3.2 us at slow_cold (run CI).
+
+.. figure:: start.png
+
+   VRECT, VREG and PG after a 650 mV carrier starts from rest, 10 kOhm at VREG
+   (run PGOOD, extracted core). The dashed lines mark the time at which each
+   run found PG through 0.5 V, since its waveform file ends one sample short of
+   that edge.
 
 6.2 Power-down and wake-up
 --------------------------

@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -49,7 +50,8 @@ def inputs(arguments):
     if "curves" in arguments.plots:
         needed["curves"] = (arguments.curves / "load_curves.csv", arguments.curves / "fit.csv")
     if "start" in arguments.plots:
-        needed["start"] = tuple(arguments.start / corner / "start.csv" for corner in arguments.corners)
+        needed["start"] = tuple(arguments.start / corner / name for corner in arguments.corners
+                                for name in ("start.csv", "command.log"))
     if "loop" in arguments.plots:
         needed["loop"] = tuple(arguments.loop / corner / "loop_gain.txt" for corner in arguments.corners)
     missing = [str(path) for paths in needed.values() for path in paths if not path.is_file()]
@@ -114,14 +116,22 @@ def curves(points_path, fits_path):
 
 def start(paths):
     figure, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
-    for path in paths:
+    for path in (path for path in paths if path.name == "start.csv"):
         corner = path.parent.name
+        colour = COLOURS.get(corner, "black")
         values = columns(path, ("time_us", "vrect_v", "vreg_v", "pg_v"))
         for axis, name in zip(axes, ("vrect_v", "vreg_v", "pg_v")):
-            axis.plot(values["time_us"], values[name], color=COLOURS.get(corner, "black"), linewidth=1, label=corner)
+            axis.plot(values["time_us"], values[name], color=colour, linewidth=1, label=corner)
+
+        # The waveform stops a sample short of the PG edge, so the bench's own time of it is marked.
+        found = re.search(r"(?m)^power_good_us = (\S+)$", (path.parent / "command.log").read_text())
+        if not found:
+            sys.exit(f"{path.parent / 'command.log'} holds no power_good_us")
+        axes[2].axvline(float(found[1]), color=colour, linewidth=0.8, linestyle="--")
     for axis, label in zip(axes, ("VRECT (V)", "VREG (V)", "PG (V)")):
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
+    axes[2].set_ylim(-0.05, 1.1)
     axes[0].legend(fontsize=7)
     axes[-1].set_xlabel("Time after the carrier start (us)")
     save(figure, "start.png", paths)
