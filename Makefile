@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: check test layout extracted signoff pending receiver regulation wakeup startup power-good-corners montecarlo crossings lock clean
+.PHONY: check test layout extracted signoff pending receiver regulation wakeup startup model power-good-corners montecarlo crossings lock clean
 
 # ----------------------------------------------------------------------------
 # Test
@@ -56,7 +56,7 @@ extracted: layout
 # Design runs
 # ----------------------------------------------------------------------------
 
-receiver regulation wakeup startup:
+receiver regulation wakeup startup model:
 	$(SIGNOFF) sim -j 1 --samples 0 --out build/bench/$@ signoff/fathar.toml $@ --corner tt
 
 # Whole macro from rest to power-good at every corner, outside CI, recorded in

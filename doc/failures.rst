@@ -607,3 +607,60 @@ window). Letting the resistance fall to 0.1 kOhm ended the search on one calm
 reading (5.0 mV). Taking a calm reading twice left 2.5 mV, and a rest of 3000
 cycles left 1.1 mV at VRECT 1.153 V, where the efficiency reads 36.2%. This
 failure is not fixed yet.
+
+
+7. Model
+========
+
+7.1 A ladder of settled currents read the start early
+-----------------------------------------------------
+
+The first model bench integrated the ladder's rung currents over the storage
+capacitance measured with the carrier off (139 pF at 0.3 V, 264 pF at 1.0 V,
+tt). It reached 1.05 V in 1.94 us at tt, where the rectifier's free start from
+rest on the same source takes 2.59 us. After each step of the hold, the held
+current reads low and recovers over hundreds of cycles while the pump
+capacitors and the bias nodes take up their share of the step, and a start has
+to deliver that charge too. Each rung now counts the charge its step took beyond
+the rung's last reading, and the model's storage node holds that charge: 187 to
+195 pF below 0.3 V and 297 to 318 pF near 1.0 V over the corners. A tt run with
+the free start taken to 1.05 V then gave 2.586 us for both.
+
+7.2 Settle searches at 700 mV continued from the ladder
+-------------------------------------------------------
+
+The settle search of the carrier benches, continued from the ladder's end
+without its warm-up, ended all three points at 100, 50 and 10 uA after eight
+trials, 25 mV and 3% short of acceptance, with the 10 uA point at 1.18 V, and the
+fit read 1.19 V behind 174 Ohm (tt). Each trial's source correction and hold
+step kicked the biases again. Points held at a VRECT placed from the readings
+before them then landed within a few millivolts of each other near the open
+circuit (tt: 93.8, 17.7 and 11.3 uA; fast_hot: 74.0, 5.1 and 7.9 uA, which is
+not monotonic). Four fixed holds from 1.12 to 1.24 V, with the source kept at
+700 mV at the pins, now span 100 to 10 uA at every corner, and VRECT at each
+current comes from a parabola through the readings that deliver current.
+
+7.3 PG on the model after 10 us at slow_cold
+--------------------------------------------
+
+The model's PG at slow_cold comes after the 10 us of the specification. Three
+attempts on the model bench, each at slow_cold:
+
+- rungs read for at most 500 cycles, the source above the ladder fitted through
+  the rungs at 1.0 and 1.05 V: 10.55 us, with VRECT still moving 45 mV between
+  the last two runs of the blocks. That source ran to 1.375 V, where the whole
+  macro levels off near 1.195 V;
+- the same rungs, the source above the ladder fitted through points held at 1.05
+  and 1.15 V after the source search, and each run of the blocks taking the mean
+  of its own and the run before's current: 10.72 us;
+- rungs read for at most 600 cycles and the source above fitted through the
+  top rung and a rung at 1.15 V: 10.35 us.
+
+The blocks' delays agree with the whole macro's own start (``power_good`` bench,
+``make power-good-corners`` on commit 2a6a555): READY follows VRECT's 1.05 V by
+1.88 us against 1.89 us, and PG follows READY by 3.42 us against 3.47 us. The
+difference is the rectifier's rise: the ladder's rungs at 0.3 to 0.9 V still rise
+by about 2 uA a window after 600 cycles at slow_cold, so the model reaches
+1.05 V at 5.05 us where the macro does at 4.52 us, and its PG comes at 10.35 us
+against 9.88 us for the macro. Longer rungs would cost the bench's CPU budget.
+Not fixed.

@@ -42,6 +42,9 @@ BENCH_NODES = re.compile(r"(sourcep|sourcen|middle|antennap|antennan|lossp|lossn
 # Search bench instances, read first in both decks as in netlist/fathar.spice
 RECTIFIER_PART = ("Xtuning", "Xrectifier", "Xlimiter")
 
+# Blocks fed by the rectifier, for runs with VRECT imposed
+BLOCKS = ("Xreference", "Xregulator", "Xreset")
+
 # Carrier-off runs: wake-up after PD, dwell of each trim code and curve point, reading window at a dwell's end
 REST_WAKE     = 6e-6
 TRIM_DWELL    = 3e-6
@@ -103,14 +106,16 @@ def cpu_seconds():
 
 
 @contextmanager
-def phase(corner, name):
-    """Wall and CPU time of one step of a bench, appended to phases.log in the run folder."""
-    wall, cpu = clock.monotonic(), cpu_seconds()
+def phase(corner, name, *workers):
+    """Wall and CPU time of one step of a bench, appended to phases.log in the run folder. A worker's process is
+    still running, so its time is counted from what it reports."""
+    wall, cpu = clock.monotonic(), cpu_seconds() + sum(worker.cpu for worker in workers)
     try:
         yield
     finally:
+        used = cpu_seconds() + sum(worker.cpu for worker in workers) - cpu
         with open(corner.folder / "phases.log", "a") as log:
-            log.write(f"{name:<24} wall {clock.monotonic() - wall:8.1f} s   cpu {cpu_seconds() - cpu:8.1f} s\n")
+            log.write(f"{name:<24} wall {clock.monotonic() - wall:8.1f} s   cpu {used:8.1f} s\n")
 
 
 # ----------------------------------------------------------------------------
@@ -200,7 +205,12 @@ def deck(corner, load_ohms, handed=None):
 Vhold hold 0 1.1
 Rhold hold VRECT 20
 
-* sensor: load at VREG, its reset input on PG
+{sensor_and_inputs(load_ohms)}"""
+
+
+def sensor_and_inputs(load_ohms):
+    """Sensor load, PD and trim, as every deck of the macro's blocks has them."""
+    return f"""* sensor: load at VREG, its reset input on PG
 Rload VREG 0 {load_ohms}
 CPG PG 0 50f
 
@@ -211,6 +221,35 @@ Vpdhigh pdhigh 0 1
 Bpd pdsource 0 V=v(pdlevel)*v(pdhigh)*v(VRECT)
 Rpd pdsource PD 1k
 {trim_inputs()}"""
+
+
+def blocks_deck(corner, load_ohms, rise=None):
+    """Reference, regulator and reset alone, with VRECT held or following a rise given as (times, voltages).
+
+    The rise is written into the deck, because ngspice cuts a command line, and with it an altered PWL, near
+    1000 characters without a word."""
+    if rise is None:
+        wave = "0"
+    else:
+        pairs = [f"{time:.6e} {vrect:.6f}" for time, vrect in zip(*rise)]
+        wave = "pwl(\n" + "\n".join("+ " + " ".join(pairs[at:at + 6]) for at in range(0, len(pairs), 6)) + "\n+ )"
+    return f"""* fathar blocks bench
+.include "{corner.header}"
+.include "{corner.netlist}"
+.options method=gear reltol=1e-4
+
+{top_instances(kept=BLOCKS)}
+
+* VRECT held through the bench resistor, or following the rise through its own
+Vhold hold 0 1.1
+Rhold hold VRECT 20
+Vrise rise 0 {wave}
+Rrise rise VRECT 1e12
+
+* no carrier, but the carrier-off runs of the macro set its amplitude
+Vamplitude amplitude 0 0
+
+{sensor_and_inputs(load_ohms)}"""
 
 
 def rectifier_deck(corner):
@@ -296,14 +335,16 @@ class Rectifier(Bench):
         super().__init__(corner, rectifier_deck(corner), "search")
         self.nodes = node_names(self)
 
-    def start(self, vrect, source):
+    def start(self, vrect, source, states=True):
+        """The carrier switched on at RECTIFIER_SWITCH_ON with VRECT held; with states, every node is saved for a
+        hand-over."""
         self.command("destroy all")
         self.command(f"alter vhold dc={vrect}")
         self.command("alter vamplitude dc=0")
         self.command("save time v(rfp) v(rfn) v(vrect) i(vhold) i(vmeter_xlimiter) lantennap#branch")
         # Saves add up. A save line of some 2000 characters once failed with a parse error that the same line
         # passed in another run, so the node list goes in short lines.
-        for at in range(0, len(self.nodes), 10):
+        for at in range(0, len(self.nodes) if states else 0, 10):
             self.command("save " + " ".join(f"v({node})" for node in self.nodes[at:at + 10]))
         self.command("delete all")
         self.command(f"alter vamplitude dc={source}")
@@ -390,7 +431,7 @@ class Rectifier(Bench):
         The input resistance moves while the biases settle after the carrier starts, so the source is scaled
         until a reading lies within tolerance, for at most rounds readings."""
         source = amplitude / 7.3
-        self.start(vrect, source)
+        self.start(vrect, source, states=False)
         self.run_cycles(warmup)
         for _ in range(rounds):
             time = self.run_cycles(cycles)
@@ -402,6 +443,139 @@ class Rectifier(Bench):
             source *= amplitude / measured
             self.command(f"alter vamplitude dc={source}")
         return source, measured
+
+    # ------------------------------------------------------------------------
+    # Start from rest
+    # ------------------------------------------------------------------------
+
+    def from_rest(self, source, vrect, held=True):
+        """Every node at 0 V and the carrier switched on at RECTIFIER_SWITCH_ON, VRECT held at vrect through the
+        bench resistor or left free; paused at the switch-on."""
+        self.command("destroy all")
+        self.command(f"alter vhold dc={vrect}")
+        self.command(f"alter rhold {20 if held else 1e12}")
+        self.command(f"alter vamplitude dc={source}")
+        self.command("save time v(rfp) v(rfn) v(vrect) i(vhold) i(vmeter_xlimiter)")
+        self.command("delete all")
+        self.now = RECTIFIER_SWITCH_ON
+        self.command(f"stop when time > {self.now!r}")
+        self.command(f"tran {STEP!r} 1 0 {TMAX!r} uic")
+
+    def ladder(self, source, rungs, window=50, least=2, most=10, tolerance=(1e-6, 0.02), amplitude=None, fresh=True):
+        """Held current with VRECT held at each rung in turn, in one run from the lowest rung up: from rest, or
+        continuing the paused run without fresh.
+
+        Each rung is read window by window until two windows in a row agree within the absolute or relative
+        tolerance, or most windows have passed, and its last window is kept. With amplitude, the source is scaled
+        after every window towards that amplitude at the pins, and a rung also waits for the pins to come within
+        half a percent. The charge of a rung is what its step took from the rectifier beyond the rung's last
+        reading, the hold's spike and the recovery after it, which holds the pump and bias nodes' share. The run
+        stays paused at the last rung."""
+        if fresh:
+            self.from_rest(source, rungs[0])
+        else:
+            self.command(f"alter vamplitude dc={source}")
+        length = window * PERIOD
+        found = []
+        for vrect in rungs:
+            self.command(f"alter vhold dc={vrect}")
+            readings = []
+            for count in range(1, most + 1):
+                time = self.run_cycles(window)
+                start, stop = measure.window(time, FREQUENCY, window)
+                readings.append(measure.mean(time, self.vector("i(vhold)"), start, stop))
+                pins = self.pins(time, start, stop)
+                change = readings[-1] - readings[-2] if len(readings) > 1 else math.inf
+                steady = abs(change) <= max(tolerance[0], tolerance[1] * abs(readings[-1]))
+                near = amplitude is None or abs(pins / amplitude - 1) <= 0.005
+                self.session.note(f"rung {vrect:.4f} V, window {count}: {readings[-1] * 1e6:.3f} uA, change {change * 1e6:+.3f} uA, "
+                                  f"pins {pins * 1e3:.2f} mV, source {source * 1e3:.3f} mV")
+                if count >= least and steady and near:
+                    break
+                if amplitude is not None:
+                    source *= amplitude / pins
+                    self.command(f"alter vamplitude dc={source}")
+            charge = length * sum(readings[-1] - reading for reading in readings)
+            found.append(Rung(vrect, measure.mean(time, self.vector("v(vrect)"), start, stop), readings[-1], pins, source,
+                              count * window, change, steady and near, charge))
+        return found
+
+    def free_start(self, source, level, limit, chunk=250):
+        """From rest with VRECT free and no load but the limiter, until VRECT passes level or for limit after
+        the switch-on. Returns the time to level (None if not reached) and the waveform after the switch-on."""
+        self.from_rest(source, 0.0, held=False)
+        end = self.now + limit
+        while self.now < end - PERIOD / 2:
+            self.now = min(self.now + chunk * PERIOD, end)
+            self.command("delete all")
+            self.command(f"stop when time > {self.now!r}")
+            self.command(f"stop when v(vrect) > {level!r}")
+            self.command("resume")
+            time, vrect = self.vector("time"), self.vector("v(vrect)")
+            self.session.note(f"free start: VRECT {vrect[-1]:.4f} V at {(time[-1] - RECTIFIER_SWITCH_ON) * 1e6:.3f} us")
+            if vrect[-1] > level:
+                break
+            if time[-1] < self.now - PERIOD:
+                raise BenchError(f"the free start stopped at {time[-1]:.4g} s with VRECT at {vrect[-1]:.4g} V")
+        kept = time >= RECTIFIER_SWITCH_ON
+        reached = measure.rise_time(time, vrect, level, RECTIFIER_SWITCH_ON)
+        return reached, time[kept] - RECTIFIER_SWITCH_ON, vrect[kept]
+
+    def capacitance(self, voltages, step=0.02, settle=200e-9, dwell=60e-9):
+        """Small-signal capacitance at VRECT with the carrier off, from the charge that a step of the hold draws
+        through the bench resistor at each voltage. The current before the step is subtracted, so that the
+        replicas' feeds and the limiter do not count."""
+        self.command("destroy all")
+        self.command("alter vamplitude dc=0")
+        self.command("alter rhold 20")
+        self.command(f"alter vhold dc={voltages[0]}")
+        self.command("save time v(vrect) i(vhold)")
+        self.command("delete all")
+        self.now = settle
+        self.command(f"stop when time > {self.now!r}")
+        self.command(f"tran {STEP!r} 1 0 {TMAX!r}")
+        found = []
+        for vrect in voltages:
+            self.command(f"alter vhold dc={vrect}")
+            self._pause_at(self.now + settle)
+            before = self.vector("v(vrect)")[-1], self.vector("i(vhold)")[-1]
+            self.command(f"alter vhold dc={vrect + step}")
+            first = self.now
+            time = self._pause_at(self.now + dwell)
+            kept = time >= first
+            current = self.vector("i(vhold)")[kept]
+            charge = -np.trapezoid(current - before[1], time[kept])
+            after = self.vector("v(vrect)")[-1]
+            if after - before[0] < step / 2:
+                raise BenchError(f"the hold step at {vrect} V moved VRECT by {(after - before[0]) * 1e3:.2f} mV")
+            found.append(charge / (after - before[0]))
+            self.session.note(f"capacitance at {vrect} V: {found[-1] * 1e12:.2f} pF")
+        return np.asarray(voltages, dtype=float) + step / 2, np.array(found)
+
+    def _pause_at(self, moment):
+        self.now = moment
+        self.command("delete all")
+        self.command(f"stop when time > {self.now!r}")
+        self.command("resume")
+        time = self.vector("time")
+        if time[-1] < self.now - 1e-12:
+            raise BenchError(f"the carrier-off run stopped at {time[-1]:.4g} s before {self.now:.4g} s")
+        return time
+
+
+@dataclasses.dataclass
+class Rung:
+    """One held level of a ladder: the hold's voltage, VRECT and current read, the pins and the source, the cycles
+    spent, the last change between windows, whether it settled and the charge its step took."""
+    held: float
+    vrect: float
+    current: float
+    pins: float
+    source: float
+    cycles: int
+    change: float
+    settled: bool
+    charge: float
 
 
 def node_names(bench):
@@ -443,6 +617,39 @@ def on_rectifier(corner, method, arguments):
     the macro's session must stay loaded for the final runs."""
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
         return pool.submit(_on_rectifier, corner, method, list(arguments)).result()
+
+
+class Worker:
+    """A bench kept in a process of its own across calls, so that its paused run can be continued after other
+    sessions have run: the library holds one circuit a process."""
+
+    def __init__(self, corner, kind, *arguments):
+        self.corner, self.kind, self.arguments, self.cpu = corner, kind, arguments, 0.0
+        self.pool = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"))
+
+    def call(self, method, *arguments):
+        result, used = self.pool.submit(_worker_call, self.corner, self.kind, self.arguments, method, arguments).result()
+        self.cpu += used
+        return result
+
+    def close(self):
+        self.pool.shutdown()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
+_KEPT = {}
+
+
+def _worker_call(corner, kind, built, method, arguments):
+    start = cpu_seconds()
+    if kind not in _KEPT:
+        _KEPT[kind] = kind(corner, *built)
+    return getattr(_KEPT[kind], method)(*arguments), cpu_seconds() - start
 
 
 def settle_points(corner, points):
@@ -522,19 +729,27 @@ class Receiver(Bench):
         The search compares the rectifier with this curve rather than with the blocks' momentary current, which
         lags every VRECT step by over a microsecond while the LDO and the reference recover. VRECT steps down
         from the top in one run, so that the blocks wake once."""
+        voltages, levels = self.blocks_levels(load_ohms, voltages)
+        return voltages, levels["supplied"]
+
+    def blocks_levels(self, load_ohms, voltages, signals=()):
+        """The blocks' settled supply current as in blocks_curve, with the mean of each of signals at every
+        VRECT, all in rising VRECT."""
         self.command(f"alter rload {load_ohms}")
         self.set_trim(self.code)
         self.command(f"alter vhold dc={voltages[0]}")
-        self.rest_run(REST_WAKE, ["time", *SUPPLIED])
-        currents = []
+        self.rest_run(REST_WAKE, ["time", *SUPPLIED, *signals])
+        levels = {name: [] for name in ("supplied", *signals)}
         for voltage in voltages:
             self.command(f"alter vhold dc={voltage}")
             time, start, stop = self.dwell(CURVE_DWELL)
             total = sum(self.vector(name) for name in SUPPLIED)
-            currents.append(measure.mean(time, total, start, stop))
-            self.session.note(f"rest at {voltage} V: blocks {currents[-1] * 1e6:.3f} uA")
+            levels["supplied"].append(measure.mean(time, total, start, stop))
+            for name in signals:
+                levels[name].append(measure.mean(time, self.vector(name), start, stop))
+            self.session.note(f"rest at {voltage} V: blocks {levels['supplied'][-1] * 1e6:.3f} uA")
         order = np.argsort(voltages)
-        return np.array(voltages, dtype=float)[order], np.array(currents)[order]
+        return np.array(voltages, dtype=float)[order], {name: np.array(values)[order] for name, values in levels.items()}
 
     # ------------------------------------------------------------------------
     # Carrier
@@ -662,6 +877,41 @@ class Receiver(Bench):
                 raise BenchError(f"the start-up run stopped at {time[-1]:.4g} s with {node} at {watched[-1]:.4g} V")
         reached = measure.rise_time(time, watched, level, SWITCH_ON)
         return reached, float(watched[-1]), float(time[-1] - SWITCH_ON)
+
+
+class Blocks(Receiver):
+    """Reference, regulator and reset alone, with VRECT held through the bench resistor or following a rise that
+    the bench gives, in one session."""
+
+    def __init__(self, corner, load_ohms, rise=None, log_name="blocks"):
+        Bench.__init__(self, corner, blocks_deck(corner, load_ohms, rise), log_name)
+        self.code = 8
+        self.wave = rise
+
+    def rest_run(self, first, saved):
+        self.command("alter rrise 1e12")
+        super().rest_run(first, saved)
+
+    def rise(self, code, length, saved, step=10e-9):
+        """Every node at 0 V, PD low and VRECT following the deck's rise for length; the saved vectors by name."""
+        if self.wave is None:
+            raise BenchError("the blocks' deck was loaded without a rise")
+        self.command("destroy all")
+        self.command("alter rhold 1e12")
+        self.command("alter rrise 20")
+        self.command("alter vpdhigh dc=0")
+        self.set_trim(code)
+        saved = ["time", "v(vrect)", *(name for name in saved if name != "v(vrect)")]
+        self.command("save " + " ".join(saved))
+        self.command("delete all")
+        self.command(f"tran {step!r} {length!r} 0 {step!r} uic")
+        time, vrect = self.vector("time"), self.vector("v(vrect)")
+        if time[-1] < length * (1 - 1e-9):
+            raise BenchError(f"the blocks' rise stopped at {time[-1]:.4g} s before {length:.4g} s")
+        miss = np.max(np.abs(vrect - np.interp(time, *self.wave)))
+        if miss > 0.01:
+            raise BenchError(f"VRECT left the rise by {miss * 1e3:.1f} mV")
+        return {name: self.vector(name) for name in saved}
 
 
 def _slope(history, steepest=-3e-3, flattest=-0.2e-3):

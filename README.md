@@ -77,8 +77,9 @@ extracted layout (Magic's netlist with the fingers joined), in every bench; the
 table's status column says schematic because the blocks are. The loop and
 load-step decks failed to hold VRECT at 2.2 V at fast_hot in that run and were
 mended after it (commit a3dc3f9 and the one after), so their fast_hot figures come
-from `signoff sim` runs of the mended decks on the same netlists. Worst means the
-worst corner or mismatch sample for the limit.
+from `signoff sim` runs of the mended decks on the same netlists. The model's rows
+come from the `model` bench of section 6. Worst means the worst corner or mismatch
+sample for the limit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -92,8 +93,8 @@ worst corner or mismatch sample for the limit.
 | Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.990 V | tt sample 6 | met |
 | Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.010 V | tt sample 3 | met |
 | Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.57 us | slow_cold | missed |
-| PG after carrier start (model) | at most 10 us | | | not built |
-| Model against transistors (model) | at most 3% | | | not built |
+| PG after carrier start (model, section 6) | at most 10 us | 10.35 us | slow_cold | missed |
+| Model against transistors (model, section 6) | at most 3% | 0.96% | tt | met |
 | Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.7 nA | fast_hot | met |
 | Quiescent current (`quiescent`) | at most 8 uA | 4.08 uA | tt | met |
 | LDO phase margin, 10 to 100 uA (`regulator_loop`) | at least 45 deg | 71.8 deg | all corners | met |
@@ -121,6 +122,9 @@ The design's own rows are listed next.
 | Settled-point error, regulation | at most 1 mV | 26.9 mV | fast_hot | missed |
 | Settled-point amplitude, regulation | at most 1% | 1.28% | slow_cold | missed |
 | VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 5.0 mV | slow_cold | missed |
+| Ladder against the rectifier's free start (model, section 6) | at most 20% | 10.9% | slow_cold | met |
+| Least VREG of the 700 mV sensor record (model, section 6) | at least 0.97 V | 0.996 V | tt | met |
+| PG held over the sensor record (model, section 6) | held | held | all corners | met |
 
 At 700 mV and 100 uA the receiver bench gives VRECT of 1.13 to 1.16 V and an
 efficiency of 35.3% (tt), 37.5% (slow_cold) and 32.5% (fast_hot). The rectifier's
@@ -156,6 +160,7 @@ The commands below cover normal work:
 | Command | What it does |
 |---|---|
 | `make receiver` | the whole macro at 700 mV and 100 uA at the typical corner, with its figures |
+| `make model` | the model bench of section 6 at the typical corner |
 | `make regulation`, `make wakeup`, `make startup` | the other carrier benches at the typical corner |
 | `make startup-corners` | the start from rest at tt and fast_hot, recorded in `signoff/startup_corners.md` |
 | `make layout`, `make extracted` | the drawn core's GDS and its extracted netlist with the fingers joined, under `build/` |
@@ -173,7 +178,7 @@ prints.
 ## 4. Verification
 
 Every row of the specification has a bench in `benches/`, either a plain ngspice
-deck or a Python command bench (`receiver`, `regulation`, `wakeup`, `startup`) that
+deck or a Python command bench (`receiver`, `regulation`, `wakeup`, `startup`, `model`) that
 imports `fathar/` for its carrier runs and measurements. A carrier bench holds the
 whole macro in one ngspice session, so that the trim at 27 C and the carrier runs
 share one mismatch draw. Its steps are listed below in the order they run.
@@ -237,3 +242,104 @@ holds the drawn core to DRC, LVS and the core efficiency row. The picture below
 is made from the GDS by `layout/picture.py`.
 
 ![Drawn rectifier core](doc/rectifier_layout.png)
+
+## 6. Model
+
+`fathar/model.py` describes the receiver's start from rest and its supply under
+a sensor load with a few equations, whose parameters the `model` bench takes
+from transistor runs at the same corner. The storage node obeys
+C dV/dt = I_rect(V) - I_blocks - I_load. The rectifier's current I_rect(V) is a
+ladder of held VRECT below 1.05 V, linear between rungs, and a Thevenin source
+above it. At 700 mV the rectifier is the Thevenin source alone, fitted at 10 and
+100 uA. The reference, LDO and reset enter through a transistor run of those
+blocks on the model's own VRECT, and the events of that run set the
+start-up delays. The LDO is then a table of VREG against VRECT at full load, and
+PG stays high while VREG stays above the level at which it rose. The loop's step
+response is not modelled, since the `load_step` deck holds it.
+
+### 6.1 Fitting
+
+The bench runs the steps below at each corner, in this order.
+
+1. Blocks at rest. Reference, LDO and reset are woken with VRECT held at 1.35 V
+   and code 8. If READY, VREG or PG stays below half its level, the bench prints
+   `power_good_us` as the 12 us of a run and ends. Otherwise the trim is chosen at
+   27 C, and the blocks' settled current and VREG with 10 kOhm at VREG are read
+   from 1.35 V down to 0.3 V.
+2. Source. The rectifier with its antenna fixture is held at VRECT = 1.05 V for
+   1500 cycles, and the source is scaled until the pins carry 650 mV, as in the
+   `startup` bench.
+3. Storage capacitance. With the carrier off, 20 mV steps of the hold through
+   20 Ohm give the small-signal capacitance at VRECT from 0 to 1.3 V.
+4. Ladder. From rest, VRECT is held at 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.05 and 1.15 V
+   in one run. Each rung is read in 50-cycle windows until two windows agree
+   within 1 uA or 2%, for at most 600 cycles. A rung's charge is what its step
+   took beyond the rung's last reading, which holds the share of the pump
+   capacitors and bias nodes, and the model's storage node takes that charge.
+   The rungs at 1.05 and 1.15 V give the Thevenin source above the ladder.
+5. Blocks on the rise. The blocks run from rest, PD low, with 10 kOhm at VREG and
+   VRECT as the model makes it, first from the ladder alone and then less the
+   blocks' current of the run before, damped, for up to four runs.
+6. Fit at 700 mV. The ladder's run continues at 1.12, 1.16, 1.20 and 1.24 V with
+   the source kept at 700 mV at the pins. A parabola through the readings gives
+   the transistors' VRECT at any current, the Thevenin source is drawn through
+   its values at 10 and 100 uA, and the two are compared at 50 uA.
+7. Free start. The rectifier, tuning cell and limiter start from rest on the
+   650 mV source with no load, until VRECT reaches 1.05 V or for 2.2 us, and the
+   ladder's time to the same level is compared with it.
+8. Sensor record. The model plays five 1 ms frames at 700 mV, each with the
+   sensor at 10 uA and a 100 uA burst of 100 us, from the idle state.
+
+The small-signal capacitance is 134 to 148 pF below 0.5 V and 262 to 266 pF at
+1.0 V, against 83 pF of MIM and 170 pF of gate drawn. With the carrier on, the
+ladder's steps take about 190 pF in the first 0.3 V and 300 to 320 pF near 1.0 V.
+With the small-signal value the ladder reads the start about a quarter early
+(doc/failures.rst 7.1).
+
+### 6.2 Figures
+
+The figures below come from `signoff sim -j 1 --samples 0` runs of the `model`
+bench on the rectifier's extracted netlist and the blocks' schematics. They are
+figures of the model, except the fit points and the free start, which are
+transistor runs of the rectifier alone.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| PG after the 650 mV carrier starts (`power_good_us`) | 5.91 us | 10.35 us | 3.95 us | at most 10 us |
+| VRECT reaches 1.05 V | 2.65 us | 5.05 us | 2.00 us | |
+| READY after that | 1.30 us | 1.88 us | 0.75 us | |
+| VREG at 0.9 V after READY | 1.76 us | 3.09 us | 1.04 us | |
+| PG after that | 0.19 us | 0.33 us | 0.16 us | |
+| Model against transistors at 700 mV, 50 uA (`rectifier_error_pct`) | 0.96% | 0.75% | 0.55% | at most 3% |
+| Thevenin source at 700 mV | 1.218 V, 673 Ohm | 1.247 V, 1173 Ohm | 1.213 V, 848 Ohm | |
+| Free start of the rectifier | 0.927 V at 2.2 us | 0.525 V at 2.2 us | 1.05 V at 1.97 us | |
+| Ladder to the same level | 2.22 us | 2.44 us | 1.95 us | |
+| Gap between them (`start_gap_pct`) | 0.7% | 10.9% | 1.0% | at most 20% |
+| Least VREG of the sensor record (`duty_vreg_min_v`) | 0.996 V | 0.997 V | 1.011 V | at least 0.97 V |
+| PG held over the record (`duty_pg_held`) | yes | yes | yes | held |
+| CPU time of the bench | 8.0 min | 8.4 min | 7.5 min | |
+
+The CPU times above were measured while the machine carried one other run. The
+same bench took 9 to 11 CPU-min in earlier runs while the machine carried four
+or five, so the rectifier's cost a cycle, 0.05 to 0.07 CPU-s, sets most of it:
+the runs hold about 7600 (tt), 8100 (slow_cold) and 6800 (fast_hot) carrier
+cycles.
+
+At tt and slow_cold the rungs at 0.3 to 0.8 V took their full 600 cycles, as did
+the rung at 0.6 V at fast_hot, and they still rose by 1.5 to 3.8 uA a window.
+Less the blocks' settled current with 10 kOhm at VREG, the ladder falls short by
+15 uA (tt) to 42 uA (slow_cold) near 1.0 V, so a start against that load would
+never reach 1.05 V. A start does not meet that load, because the LDO is held off
+until READY. The ladder is therefore compared with the free start without load,
+and the model takes the blocks' current from their own run.
+
+At slow_cold the model's PG misses 10 us by 0.35 us. Its blocks' delays agree
+with the whole macro's `power_good` bench within 0.05 us, and the difference is
+the ladder's slower rise (doc/failures.rst 7.3). That bench gives 5.86, 9.88
+and 3.92 us at tt, slow_cold and fast_hot (`make power-good-corners` on commit
+2a6a555). With 100 uA drawn at 650 mV, VRECT at slow_cold keeps falling after PG
+on the model, as in the `regulation` bench.
+
+The planted fault `tests/faults/reference_start_by_pd.patch` leaves the
+reference without its start-up kick. The bench then ends after the blocks' wake
+with `power_good_us` = 12 us at every corner, in 4 to 8 CPU-s.
