@@ -342,4 +342,4 @@ on the model, as in the `regulation` bench.
 
 The planted fault `tests/faults/reference_start_by_pd.patch` leaves the
 reference without its start-up kick. The bench then ends after the blocks' wake
-with `power_good_us` = 12 us at every corner, in 4 to 8 CPU-s.
+with `power_good_us` = 12 us at every corner, in 3 to 8 CPU-s.
