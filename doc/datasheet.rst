@@ -127,16 +127,10 @@ same extracted rectifier cell, which there only loads VRECT.
      - Commit
    * - CI
      - clean-clone run of the whole sign-off (``.ci/run``)
-     - b0b36c1
-   * - MEND
-     - ``signoff sim`` of the mended loop and load-step decks at fast_hot
-     - 59aa285
+     - 28c55f6
    * - XING
      - ``make crossings``, its results page
      - 2a6a555
-   * - START
-     - ``make startup-corners``
-     - 228e796
    * - CURVES
      - ``make curves``, its results page
      - e739e48
@@ -144,11 +138,11 @@ same extracted rectifier cell, which there only loads VRECT.
      - ``signoff sim`` of ``regulator_loop`` at tt, slow_cold and fast_hot
      - bcc42de
    * - PGOOD
-     - ``make power-good-corners``, its results page not yet committed
+     - ``make power-good-corners``, its results page
      - 2a6a555
-   * - MODEL
-     - the model bench
-     - not built yet
+   * - MC
+     - ``make montecarlo``, its results page
+     - 2a6a555
 
 4.2 Specification
 -----------------
@@ -225,7 +219,7 @@ worst corner or mismatch sample against the limit.
      - met
    * - Highest VREG over six mismatch samples
      - at most 1.03 V
-     - 1.010 V
+     - 1.009 V
      - tt, sample 3
      - extracted core
      - CI
@@ -240,18 +234,18 @@ worst corner or mismatch sample against the limit.
      - missed
    * - PG after a 650 mV carrier starts
      - at most 10 us
-     - model run pending
-     -
+     - 10.35 us
+     - slow_cold
      - model
-     - MODEL
-     - open
+     - CI
+     - missed
    * - Model against transistors, rectifier output at 50 uA and 700 mV
      - at most 3%
-     - model run pending
-     -
+     - 0.96%
+     - tt
      - model
-     - MODEL
-     - open
+     - CI
+     - met
    * - Power-down current of reference, LDO and reset at 2.2 V
      - at most 100 nA
      - 2.7 nA
@@ -269,9 +263,9 @@ worst corner or mismatch sample against the limit.
    * - LDO phase margin, 10 to 100 uA
      - at least 45 deg
      - 71.8 deg
-     - every corner
+     - tt
      - schematic
-     - CI, MEND
+     - CI
      - met
    * - Reference start-up, VREF within 1%
      - at most 5 us
@@ -335,11 +329,32 @@ table.
      - missed
    * - Start from rest to VRECT = 1.05 V at 650 mV, 10 kOhm at VREG
      - at most 3 us
-     - not reached in 3.2 us
+     - not reached in 3.2 us (0.75 V)
      - slow_cold
      - extracted core
      - CI
      - missed
+   * - Ladder against the free start of the rectifier, to the same level
+     - at most 20%
+     - 10.9%
+     - slow_cold
+     - model, extracted core
+     - CI
+     - met
+   * - Least VREG in the duty-cycled sensor record at 700 mV
+     - at least 0.97 V
+     - 0.996 V
+     - tt
+     - model
+     - CI
+     - met
+   * - PG held through the duty-cycled sensor record
+     - held
+     - held
+     - every corner
+     - model
+     - CI
+     - met
    * - Limiter clamp at 1 mA
      - at most 2.2 V
      - 2.00 V
@@ -366,7 +381,7 @@ table.
      - 0.893 V
      - tt
      - schematic
-     - CI, MEND
+     - CI
      - met
    * - LDO DC loop gain, 10 to 100 uA
      - at least 60 dB
@@ -380,7 +395,7 @@ table.
      - 0.9935 V
      - fast_hot
      - schematic
-     - MEND
+     - CI
      - met
    * - Settled-point error, receiver
      - at most 1 mV
@@ -622,30 +637,31 @@ Times are from the carrier's start, and PG is taken where it rises through 0.5 V
    * - Corner
      - VRECT = 1.05 V
      - READY
-     - VREG = 0.97 V
-     - PG
+     - PG, transistors
+     - PG, model (run CI)
    * - tt
      - 2.64 us
      - 3.94 us
      - 5.86 us
-     - 5.86 us
+     - 5.91 us
    * - slow_cold
      - 4.52 us
      - 6.41 us
      - 9.88 us
-     - 9.88 us
+     - 10.35 us
    * - fast_hot
      - 2.02 us
      - 2.76 us
      - 3.92 us
-     - 3.92 us
+     - 3.95 us
 
-The transistor runs assert PG within the 10 us that the specification sets on
-the model, with 0.12 us to spare at slow_cold. The row itself is judged on the
-model, whose run is pending (section 4.2), and so is the model's duty-cycled
-sensor-load record. VRECT reaches 1.05 V after 4.52 us at slow_cold, against the
-3 us of the design's start-up row. The earlier runs gave the same VRECT times at
-tt and fast_hot (run START) and 0.75 V after 3.2 us at slow_cold (run CI).
+VREG had not reached 0.97 V when PG rose in any of these runs. The transistor
+runs assert PG within 10 us, with 0.12 us to spare at slow_cold. The row itself
+is judged on the model, which misses it at slow_cold by 0.35 us, because its
+ladder of held VRECT rises more slowly than the free start (5.05 against
+4.52 us to 1.05 V). VRECT reaches 1.05 V after 4.52 us at slow_cold, against the
+3 us of the design's start-up row, which the CI run judges at 0.75 V after
+3.2 us.
 
 .. figure:: start.png
 
@@ -693,7 +709,7 @@ extraction. The tuning cell, limiter, reference, LDO and reset are not drawn.
 
 The items still open after run CI are listed in the following table. The
 attempts made on each missed row are recorded in Fathar design failures,
-sections 1.4 to 1.6, 1.9, 1.10 and 3.5.
+sections 1.4 to 1.6, 1.9, 1.10, 3.5 and 7.3.
 
 .. list-table::
    :header-rows: 1
@@ -725,16 +741,21 @@ sections 1.4 to 1.6, 1.9, 1.10 and 3.5.
      - The receiver and regulation runs miss their settled-point, amplitude
        and drift rows, because each bias node carries about 8.5 pF of coupled
        gates on a replica of about 1 uA.
-   * - Model
-     - The model of rectifier, start-up and duty-cycled load, with its bench,
-       its two rows and its planted fault, is not built.
+   * - PG after carrier start
+     - 10.35 us at slow_cold on the model, against 10 us. The transistors give
+       9.88 us, and the model's ladder rises more slowly than the free start.
+       The planted reference start-up fault is therefore listed as open: its
+       row already fails without it.
    * - Reverse charge
      - The reverse charge of each rectifier device type is not printed, because
        the compact model's drain current reads as zero through the shared
        library.
    * - Monte Carlo
-     - The 50-sample regulation run at tt has its make target but no recorded
-       results.
+     - Four of the 51 runs of the recorded Monte Carlo (run MC) stopped in
+       their carrier-off curve on a time step too small, and gave no figures.
+       The other 47 give VREG from 0.9861 to 1.0102 V.
+   * - CI time
+     - Run CI took 27.6 min wall but 173 CPU-min, over the 150 CPU-min budget.
    * - Adaptive tuning
      - The adaptive tuning-capacitor array with its search logic is not built.
    * - Loop at fast_hot_low

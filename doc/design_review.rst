@@ -65,7 +65,8 @@ The following table lists the first review's findings.
      - Serious
      - Start from rest on the whole macro (every node at 0 V, PD low), pass
        gate held until READY
-     - row startup_time (``startup``). The model is not built yet
+     - row startup_time (``startup``), and the model's ladder of held VRECT
+       below the fit's range (row power_good_time)
    * - R7
      - Settling acceptance at 10 uA is out of reach with short pre-runs
      - Serious
@@ -84,12 +85,12 @@ The following table lists the first review's findings.
      - The fault "reset divider taps swapped" moves PG by nanoseconds
      - Minor
      - Replaced by the reference start-up enabled by PD, for the model
-     - not built yet (the model)
+     - fault reference_start_by_pd, which fails power_good_time at every corner
    * - M2
      - A linear fit at 10 and 100 uA misses 50 uA by 0.066 of the drop
      - Minor
      - Drop at 100 uA kept near 0.3 V
-     - row model_agreement, not built yet
+     - row model_agreement (``model``)
    * - M3
      - A threshold-referred limiter stack spreads 0.3 to 0.6 V over corners
      - Minor
@@ -140,7 +141,7 @@ The following table lists the second review's cases and what became of them.
      - Serious
      - The NMOS biases are fed from VRECT, so the switches are biased from the
        first cycles (see E2). No auxiliary pump is used
-     - row startup_time. The PG time row needs the model
+     - rows startup_time and power_good_time (``model``)
    * - S3
      - A source follower of either polarity cannot drive the pass gate over
        the needed range
@@ -160,9 +161,9 @@ The following table lists the second review's cases and what became of them.
      - The model would take block delays measured at a higher supply than a
        650 mV carrier gives
      - Serious
-     - Not built yet: the model must take its delays from block runs fed by the
-       650 mV Thevenin fit
-     - the model, not built yet
+     - The model takes its delays from transistor runs of the blocks on the
+       VRECT that its own 650 mV start makes
+     - row power_good_time (``model``), ``make power-good-corners``
 
 3. Findings during design
 =========================

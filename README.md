@@ -71,15 +71,12 @@ rectifier. Mismatch is six fixed-seed samples at tt.
 | slow_cold | ss | 1.2 V | 0 C | worst case |
 | fast_hot | ff | 2.2 V | 70 C | best case |
 
-The figures below come from one clean-clone run of `.ci/run` on commit b0b36c1.
+The figures below come from one clean-clone run of `.ci/run` on commit 28c55f6.
 The blocks are simulated from their schematics and the rectifier from its
 extracted layout (Magic's netlist with the fingers joined), in every bench; the
-table's status column says schematic because the blocks are. The loop and
-load-step decks failed to hold VRECT at 2.2 V at fast_hot in that run and were
-mended after it (commit a3dc3f9 and the one after), so their fast_hot figures come
-from `signoff sim` runs of the mended decks on the same netlists. The model's rows
-come from the `model` bench of section 6. Worst means the worst corner or mismatch
-sample for the limit.
+table's status column says schematic because the blocks are. The model rows are
+figures of the model, whose parameters come from transistor runs of the same
+corner. Worst means the worst corner or mismatch sample for the limit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -91,13 +88,13 @@ sample for the limit.
 | Highest VREG, same points (`regulation`) | at most 1.03 V | 1.016 V | fast_hot | met |
 | Ripple on VREG (`regulation`) | at most 10 mV | 4.6 mV | slow_cold | met |
 | Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.990 V | tt sample 6 | met |
-| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.010 V | tt sample 3 | met |
+| Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.009 V | tt sample 3 | met |
 | Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.57 us | slow_cold | missed |
-| PG after carrier start (model, section 6) | at most 10 us | 10.35 us | slow_cold | missed |
-| Model against transistors (model, section 6) | at most 3% | 0.96% | tt | met |
+| PG after a 650 mV carrier starts (`model`, model) | at most 10 us | 10.35 us | slow_cold | missed |
+| Model against transistors at 700 mV, 50 uA (`model`, model) | at most 3% | 0.96% | tt | met |
 | Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.7 nA | fast_hot | met |
 | Quiescent current (`quiescent`) | at most 8 uA | 4.08 uA | tt | met |
-| LDO phase margin, 10 to 100 uA (`regulator_loop`) | at least 45 deg | 71.8 deg | all corners | met |
+| LDO phase margin, 10 to 100 uA (`regulator_loop`) | at least 45 deg | 71.8 deg | tt | met |
 | Reference start-up (`reference_start`) | at most 5 us | 0.67 us | slow_cold | met |
 | Reference drift after trim (`reference`, stretch) | at most 150 ppm/C | 188 ppm/C | slow_cold | missed |
 | Reset hysteresis (`reset`, stretch) | at least 50 mV | 60.6 mV | fast_hot | met |
@@ -109,7 +106,10 @@ The design's own rows are listed next.
 |---|---|---|---|---|
 | VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.979 V | slow_cold | missed |
 | PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 188 ns | fast_hot | missed |
-| Start from rest to VRECT = 1.05 V at 650 mV (`startup`) | at most 3 us | not reached in 3.2 us | slow_cold | missed |
+| Start from rest to VRECT = 1.05 V at 650 mV (`startup`, `signoff/startup.toml`) | at most 3 us | not reached in 3.2 us (0.75 V) | slow_cold | missed |
+| Ladder against free start of the rectifier (`model`) | at most 20% | 10.9% | slow_cold | met |
+| Least VREG in the duty-cycled sensor record (`model`, model) | at least 0.97 V | 0.996 V | tt | met |
+| PG held through the sensor record (`model`, model) | held | held | every corner | met |
 | Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.00 V | slow_cold | met |
 | Limiter leakage at 1.35 V (`limiter`) | at most 1 uA | 0.28 uA | fast_hot | met |
 | Limiter leakage at 1.5 V, tt (`limiter`) | at most 0.3 uA | 0.13 uA | tt | met |
@@ -122,36 +122,47 @@ The design's own rows are listed next.
 | Settled-point error, regulation | at most 1 mV | 26.9 mV | fast_hot | missed |
 | Settled-point amplitude, regulation | at most 1% | 1.28% | slow_cold | missed |
 | VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 5.0 mV | slow_cold | missed |
-| Ladder against the rectifier's free start (model, section 6) | at most 20% | 10.9% | slow_cold | met |
-| Least VREG of the 700 mV sensor record (model, section 6) | at least 0.97 V | 0.996 V | tt | met |
-| PG held over the sensor record (model, section 6) | held | held | all corners | met |
+
+The planted Miller-capacitor fault is caught at every corner (phase margin 0.9
+to 9.1 deg). The planted reference start-up fault makes the model bench print
+PG at 12 us and stop at every corner, but signoff cannot count it as caught while
+power_good_time fails at slow_cold without it, so it is listed as open. The
+drawn core passes DRC and LVS, and its layout fault is caught by LVS.
 
 At 700 mV and 100 uA the receiver bench gives VRECT of 1.13 to 1.16 V and an
 efficiency of 35.3% (tt), 37.5% (slow_cold) and 32.5% (fast_hot). The rectifier's
 bias nodes recover over about 1500 carrier cycles after a carrier starts and
 follow a step of VRECT only partly, so the benches' settled points are a few
-millivolts off, and at slow_cold the 650 mV point was read while VRECT still fell.
-The rectifier with its antenna fixture alone, held at VRECT = 1.03 V with 650 mV at
-the pins after 2500 cycles, gives 118 uA at slow_cold, where the blocks and the
-load need 106 uA. From rest, the whole macro reaches VRECT = 1.05 V in 2.64 us
-at tt and 2.02 us at fast_hot (`make startup-corners`, recorded in
-`signoff/startup_corners.md`) but only 0.60 V in 2.5 us at slow_cold. Every open
-item is listed in `signoff/pending`.
+millivolts off, and at slow_cold the 650 mV point was read while VRECT still fell
+(doc/failures.rst 1.9). The schematic rectifier with its antenna fixture alone,
+held at VRECT after 2500 cycles with 650 mV at the pins, gives 106 uA at
+1.047 V (tt), 1.039 V (slow_cold) and 1.024 V (fast_hot, pins at 639 mV),
+interpolated between holds at 1.00 and 1.05 V.
 
-The run took 39 min wall and 137 CPU-min on this 8-core machine, while two
-start-up runs and some deck runs shared it. A second clean-clone run of commit
-1730b8d, alone on the machine, took 38 min wall and 128 CPU-min, gave the same
-carrier figures, and stopped on one wake-up run at tt (doc/failures.rst 2.19). The CPU time of each carrier bench
-in that run is given below, from its `phases.log`. The decks took 3 to 58 CPU-s
-each, the planted faults about 3 CPU-min, and `signoff/rectifier.toml` about
-4 CPU-min.
+From rest, the whole macro reaches VRECT = 1.05 V in 2.64 us at tt, 4.52 us at
+slow_cold and 2.02 us at fast_hot, and asserts PG at 5.86, 9.88 and 3.92 us
+(`make power-good-corners`, run of commit 2a6a555, in
+`signoff/power_good_corners.md`). The model gives PG at 5.91, 10.35 and 3.95 us.
+The Monte Carlo of `regulation` at tt (`make montecarlo`, run of commit 2a6a555,
+in `signoff/montecarlo.md`) gives VREG from 0.9861 to 1.0102 V over 47 of its 51
+runs; four runs stopped in the carrier-off curve on a time step too small. Every
+open item is listed in `signoff/pending`.
+
+The run took 27.6 min wall and 173 CPU-min on this 8-core machine, alone on it.
+The three configurations run side by side. The wall time is within the 30-minute
+aim, but the CPU time is over the 150 CPU-min budget: the model bench added
+30.5 CPU-min, and without it the run would have taken about 142 CPU-min. A
+2-core machine needs about 90 min. The CPU time of each carrier bench in that run
+is given below, from its `phases.log`. The decks, the faults, the extraction and
+`signoff/rectifier.toml` took the remaining 33 CPU-min.
 
 | Bench | tt | slow_cold | fast_hot | Each mismatch sample |
 |---|---|---|---|---|
-| `receiver` | 3.9 min | 4.1 min | 3.5 min | |
-| `regulation` | 7.6 min | 7.9 min | 7.4 min | 7.0 to 8.2 min |
-| `wakeup` | 4.9 min | 4.5 min | 4.0 min | |
-| `startup` | | 18.1 min | | |
+| `receiver` | 4.1 min | 4.2 min | 3.8 min | |
+| `regulation` | 7.5 min | 7.9 min | 7.4 min | 6.2 to 7.2 min |
+| `wakeup` | 4.2 min | 3.7 min | 3.2 min | |
+| `model` | 10.0 min | 11.0 min | 9.5 min | |
+| `startup` | | 22.4 min | | |
 
 ## 3. Use
 
@@ -312,7 +323,9 @@ With the small-signal value the ladder reads the start about a quarter early
 The figures below come from `signoff sim -j 1 --samples 0` runs of the `model`
 bench on the rectifier's extracted netlist and the blocks' schematics. They are
 figures of the model, except the fit points and the free start, which are
-transistor runs of the rectifier alone.
+transistor runs of the rectifier alone. The clean-clone run of commit 28c55f6
+(section 2) gave the same rows to the printed digits, in 10.0, 11.0 and 9.5
+CPU-min.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
