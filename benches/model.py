@@ -156,7 +156,7 @@ def run():
 
         # Source, storage capacitance and ladder
         with carrier.phase(corner, "source", rectifier):
-            source, pins = rectifier.call("source_for", AMPLITUDE, LEVEL, 0.003, 12, 20, 1500)
+            source, pins = rectifier.call("source_for", *carrier.START_SOURCE)
         with carrier.phase(corner, "capacitance", rectifier):
             storage = model.Storage.from_capacitance(*rectifier.call("capacitance", CAPACITANCE))
         with carrier.phase(corner, "ladder", rectifier):

@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fathar import carrier, measure  # noqa: E402
 
-AMPLITUDE = 0.65
 LOAD      = 10e3
 LIMIT     = 15e-6
 PG_LEVEL  = 0.5
@@ -25,7 +24,7 @@ def run():
 
     # source as in the start-up bench: 650 mV at the pins with VRECT held at 1.05 V
     with carrier.phase(corner, "source"):
-        (source, pins), = carrier.on_rectifier(corner, "source_for", [(AMPLITUDE, 1.05, 0.003, 12, 20, 1500)])
+        (source, pins), = carrier.on_rectifier(corner, "source_for", [carrier.START_SOURCE])
 
     with carrier.phase(corner, "start to power-good"):
         reached, _, length = receiver.start_from_rest(source, LOAD, PG_LEVEL, LIMIT, node="v(pg)", saved=("v(ready)",))

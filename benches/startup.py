@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from fathar import carrier
 
-AMPLITUDE = 0.65
 LOAD      = 10e3
 LEVEL     = 1.05
 # the row holds the start to 3 us, so a run past 3.2 us would only cost time
@@ -21,10 +20,9 @@ def run():
     receiver = carrier.Receiver(corner, load_ohms=LOAD)
 
     # Source amplitude for 650 mV at the pins with VRECT held at 1.05 V. Only the rectifier and the tuning
-    # capacitors load the pins, so the held run needs neither the blocks nor the load. Its warm-up covers the
-    # 1500 cycles that the rectifier's bias nodes take to recover from the carrier's start.
+    # capacitors load the pins, so the held run needs neither the blocks nor the load.
     with carrier.phase(corner, "source"):
-        (source, pins), = carrier.on_rectifier(corner, "source_for", [(AMPLITUDE, LEVEL, 0.003, 12, 20, 1500)])
+        (source, pins), = carrier.on_rectifier(corner, "source_for", [carrier.START_SOURCE])
 
     # A start that never reaches LEVEL reports the run's length, which fails the row.
     with carrier.phase(corner, "start from rest"):

@@ -42,6 +42,10 @@ BENCH_NODES = re.compile(r"(sourcep|sourcen|middle|antennap|antennan|lossp|lossn
 # Search bench instances, read first in both decks as in netlist/fathar.spice
 RECTIFIER_PART = ("Xtuning", "Xrectifier", "Xlimiter")
 
+# Source of the 650 mV starts: amplitude at the pins, VRECT held, tolerance, rounds, cycles a reading and a warm-up
+# that covers the 1500 cycles the bias nodes take to recover from the carrier's start
+START_SOURCE = (0.65, 1.05, 0.003, 12, 20, 1500)
+
 # Blocks fed by the rectifier, for runs with VRECT imposed
 BLOCKS = ("Xreference", "Xregulator", "Xreset")
 
