@@ -421,6 +421,17 @@ moves by at most 0.25 mV between two 50-cycle windows. Every point settles so,
 the run takes 10.9 CPU-min against 14.9 for the search, and the Thevenin lines
 through 10 and 100 uA lie within 0.41% of every point.
 
+2.22 Monte Carlo runs stopped in the carrier-off curve
+-----------------------------------------------------
+
+In the 50-sample Monte Carlo of the regulation bench (make montecarlo), four
+runs (samples 8, 13, 20 and 44) stopped while the macro's carrier-off curve
+stepped VRECT down from 2.2 V. Three stopped with a time step too small at node
+sourcep, and one had its first transient operating point fail. The carrier is
+off there, so node sourcep only reports where the solver gave up. The cause is
+not traced and there is no fix. The four runs are listed as runs without figures
+in the results page and in signoff/pending.
+
 3. Regulator
 ============
 

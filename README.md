@@ -72,11 +72,12 @@ rectifier. Mismatch is six fixed-seed samples at tt.
 | fast_hot | ff | 2.2 V | 70 C | best case |
 
 The figures below come from one clean-clone run of `.ci/run` on commit 28c55f6.
-The blocks are simulated from their schematics and the rectifier from its
-extracted layout (Magic's netlist with the fingers joined), in every bench; the
-table's status column says schematic because the blocks are. The model rows are
-figures of the model, whose parameters come from transistor runs of the same
-corner. Worst means the worst corner or mismatch sample for the limit.
+The rows of the carrier benches (`receiver`, `regulation`, `wakeup`, `startup`)
+and of `core` come from the extracted rectifier (Magic's netlist with the fingers
+joined) with the blocks' schematics. The rows of the block decks come from the
+blocks' schematics, with the extracted rectifier as VRECT's load. Rows marked
+model are figures of the model, whose parameters come from transistor runs of the
+same corner. Worst means the worst corner or mismatch sample for the limit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
