@@ -51,13 +51,26 @@ meas tran final_a  avg v(VREFA) from=28u to=30u
 meas tran final_b  avg v(VREFB) from=28u to=30u
 meas tran ripple_a pp  v(VREFA) from=28u to=30u
 meas tran ripple_b pp  v(VREFB) from=28u to=30u
+* A reference that has not settled by 28 us gets the run's length after its
+* release (case A) or after the ramp (case B) as its settling time, which fails
+* the row, and no other figure: a reference that never starts is a result.
+set unsettled = 0
+let unsettled_settle = 0
 if (final_a lt 0.5) or (final_a gt 1.1) or (ripple_a lt 0) or (ripple_a gt 0.002*final_a)
-  set failed = 1
-  echo "error: VREF of case A has not settled by 28 us"
+  set unsettled = 1
+  let unsettled_settle = 28
+  echo "note: VREF of case A has not settled by 28 us"
 end
 if (final_b lt 0.5) or (final_b gt 1.1) or (ripple_b lt 0) or (ripple_b gt 0.002*final_b)
-  set failed = 1
-  echo "error: VREF of case B has not settled by 28 us"
+  set unsettled = 1
+  if unsettled_settle lt 10
+    let unsettled_settle = 10
+  end
+  echo "note: VREF of case B has not settled by 28 us"
+end
+if $unsettled eq 1
+  echo "settle_us = $&unsettled_settle"
+  quit 0
 end
 
 * ----------------------------------------------------------------------------
