@@ -19,7 +19,11 @@ AMPLITUDE     = 0.65
 LOAD          = 10e3
 LEVEL         = 1.05
 RUNGS         = (0.0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.05)
-RUNG_WINDOWS  = 12
+# Each rung is read until two 50-cycle windows agree within 1 uA or 2%, for at most
+# 1000 cycles. At slow_cold the rungs at 0.3 to 0.8 V take 800 to 1000 cycles; a cap
+# of 600 cut them short while they still rose, and the model started late
+# (doc/failures.rst 7.3).
+RUNG_WINDOWS  = 20
 
 # One more rung at 1.15 V gives, with the top rung, the 650 mV source above
 # the ladder, which holds VRECT near 1.2 V until the LDO draws its load.

@@ -432,6 +432,17 @@ off there, so node sourcep only reports where the solver gave up. The cause is
 not traced and there is no fix. The four runs are listed as runs without figures
 in the results page and in signoff/pending.
 
+Commit cf56a67 raised the largest step of the carrier-off runs from 20 to 100 ns,
+which cut the trim's CPU time at tt to a third, and gave the antenna's midpoint
+1 pF to the substrate, with which one such run at tt that had stopped at node
+sourcep 0.3 us after a step of the hold went through. The same 50-sample Monte
+Carlo on that commit then lost 32 of its 51 runs: 28 stopped with a time step
+too small at node sourcep in a carrier-off run, most of them a few hundred ns
+after a step of the hold, and four in the first transient operating point. A
+larger step makes the stop far more frequent, which points at the step control
+after a step of the hold. Both changes were taken back, and the runs of 2a6a555
+stand as the record.
+
 3. Regulator
 ============
 
@@ -687,5 +698,16 @@ The blocks' delays agree with the whole macro's own start (``power_good`` bench,
 difference is the rectifier's rise: the ladder's rungs at 0.3 to 0.9 V still rise
 by about 2 uA a window after 600 cycles at slow_cold, so the model reaches
 1.05 V at 5.05 us where the macro does at 4.52 us, and its PG comes at 10.35 us
-against 9.88 us for the macro. Longer rungs would cost the bench's CPU budget.
-Not fixed.
+against 9.88 us for the macro.
+
+A fourth attempt let each rung run until two 50-cycle windows agree within
+1 uA or 2%, for at most 1000 cycles. At slow_cold the rungs at 0.3, 0.6 and
+0.8 V then took 1000, 850 and 800 cycles; the one at 0.3 V ended at the cap,
+its last window 1.06 uA above the one before. The model reaches 1.05 V at
+4.65 us and gives PG at 9.98 us at slow_cold (5.89 us at tt, 3.96 us at
+fast_hot), against 9.88, 5.86 and 3.92 us on transistors, and the ladder lies
+within 6.4% of the free start. The row is met at slow_cold by 24 ns, about the
+margin of the design itself there (9.88 us on transistors). The ladder holds
+4300 cycles at slow_cold against 3600 before. These figures come from
+``signoff sim`` runs of the model bench on the tree of the commit that brought
+the longer rungs.

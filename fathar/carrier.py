@@ -54,8 +54,6 @@ REST_WAKE     = 6e-6
 TRIM_DWELL    = 3e-6
 CURVE_DWELL   = 2e-6
 REST_WINDOW   = 0.5e-6
-# Largest step of a carrier-off run. Against 20 ns, the trim at tt read the same to 0.01 mV in a third of the time.
-REST_STEP     = 100e-9
 
 # Final run of a point: cycles held, cycles free, window of the figures and of the drift
 HELD_CYCLES   = 100
@@ -184,12 +182,6 @@ Bcarrier carrier 0 {gate}
 Bsourcep sourcep middle V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*{phase})
 Bsourcen middle sourcen V=v(carrier)*v(amplitude)/2*sin({2 * math.pi * FREQUENCY!r}*{phase})
 Rmiddle middle 0 100meg
-* the antenna's capacitance to the substrate, about 1 pF for a millimetre coil.
-* With 100 MOhm alone, carrier-off runs with steps of up to 100 ns stopped with
-* a time step too small at node sourcep a few hundred ns after a step of the
-* hold; with 1 pF they run through, and the receiver's figures at tt moved by
-* less than 0.1%.
-Cmiddle middle 0 1p
 
 * antenna: 1.72 Ohm source, 6.0 nH with 1.72 Ohm loss, split about the midpoint
 {resistors[0]}
@@ -691,7 +683,7 @@ class Receiver(Bench):
         self.command("delete all")
         self.now = first
         self.command(f"stop when time > {first!r}")
-        self.command(f"tran 20n 1 0 {REST_STEP!r}")
+        self.command(f"tran 20n 1 0 20n")
 
     def dwell(self, length):
         """The run continued by length, with its fresh reading window as (time, start, stop)."""
@@ -778,7 +770,7 @@ class Receiver(Bench):
         self.set_trim(self.code)
         self.command("save all")
         self.command("delete all")
-        self.command(f"tran 20n {SWITCH_ON!r} 0 {REST_STEP!r}")
+        self.command(f"tran 20n {SWITCH_ON!r} 0 20n")
         time = self.vector("time")
         if abs(time[-1] - SWITCH_ON) > 25e-9:
             raise BenchError(f"the carrier-off run stopped at {time[-1]:.4g} s")
