@@ -127,7 +127,7 @@ same extracted rectifier cell, which there only loads VRECT.
      - Commit
    * - CI
      - clean-clone run of the whole sign-off (``.ci/run``)
-     - 28c55f6
+     - fa1f2b7
    * - XING
      - ``make crossings``, its results page
      - 2a6a555
@@ -234,11 +234,11 @@ worst corner or mismatch sample against the limit.
      - missed
    * - PG after a 650 mV carrier starts
      - at most 10 us
-     - 10.35 us
+     - 9.98 us
      - slow_cold
      - model
      - CI
-     - missed
+     - met
    * - Model against transistors, rectifier output at 50 uA and 700 mV
      - at most 3%
      - 0.96%
@@ -336,7 +336,7 @@ table.
      - missed
    * - Ladder against the free start of the rectifier, to the same level
      - at most 20%
-     - 10.9%
+     - 6.4%
      - slow_cold
      - model, extracted core
      - CI
@@ -643,23 +643,23 @@ Times are from the carrier's start, and PG is taken where it rises through 0.5 V
      - 2.64 us
      - 3.94 us
      - 5.86 us
-     - 5.91 us
+     - 5.89 us
    * - slow_cold
      - 4.52 us
      - 6.41 us
      - 9.88 us
-     - 10.35 us
+     - 9.98 us
    * - fast_hot
      - 2.02 us
      - 2.76 us
      - 3.92 us
-     - 3.95 us
+     - 3.96 us
 
 VREG had not reached 0.97 V when PG rose in any of these runs. The transistor
 runs assert PG within 10 us, with 0.12 us to spare at slow_cold. The row itself
-is judged on the model, which misses it at slow_cold by 0.35 us, because its
-ladder of held VRECT rises more slowly than the free start (5.05 against
-4.52 us to 1.05 V). VRECT reaches 1.05 V after 4.52 us at slow_cold, against the
+is judged on the model, which meets it at slow_cold with 24 ns to spare: its
+ladder of held VRECT reaches 1.05 V at 4.65 us, 0.13 us after the transistors,
+and its blocks' delays agree with theirs within 0.05 us. VRECT reaches 1.05 V after 4.52 us at slow_cold, against the
 3 us of the design's start-up row, which the CI run judges at 0.75 V after
 3.2 us.
 
@@ -709,7 +709,7 @@ extraction. The tuning cell, limiter, reference, LDO and reset are not drawn.
 
 The items still open after run CI are listed in the following table. The
 attempts made on each missed row are recorded in Fathar design failures,
-sections 1.4 to 1.6, 1.9, 1.10, 3.5 and 7.3.
+sections 1.4 to 1.6, 1.9, 1.10 and 3.5.
 
 .. list-table::
    :header-rows: 1
@@ -741,11 +741,6 @@ sections 1.4 to 1.6, 1.9, 1.10, 3.5 and 7.3.
      - The receiver and regulation runs miss their settled-point, amplitude
        and drift rows, because each bias node carries about 8.5 pF of coupled
        gates on a replica of about 1 uA.
-   * - PG after carrier start
-     - 10.35 us at slow_cold on the model, against 10 us. The transistors give
-       9.88 us, and the model's ladder rises more slowly than the free start.
-       The planted reference start-up fault is therefore listed as open: its
-       row already fails without it.
    * - Reverse charge
      - The reverse charge of each rectifier device type is not printed, because
        the compact model's drain current reads as zero through the shared
@@ -753,9 +748,11 @@ sections 1.4 to 1.6, 1.9, 1.10, 3.5 and 7.3.
    * - Monte Carlo
      - Four of the 51 runs of the recorded Monte Carlo (run MC) stopped in
        their carrier-off curve on a time step too small, and gave no figures.
-       The other 47 give VREG from 0.9861 to 1.0102 V.
+       The other 47 give VREG from 0.9861 to 1.0102 V. Larger time steps in
+       those curves made far more runs stop so, and the cause is not traced.
    * - CI time
-     - Run CI took 27.6 min wall but 173 CPU-min, over the 150 CPU-min budget.
+     - Run CI took 26.1 min wall but 160.3 CPU-min, over the 150 CPU-min
+       budget; clean-clone runs of the same benches took 137.4 to 173 CPU-min.
    * - Adaptive tuning
      - The adaptive tuning-capacitor array with its search logic is not built.
    * - Loop at fast_hot_low

@@ -85,7 +85,7 @@ The following table lists the first review's findings.
      - The fault "reset divider taps swapped" moves PG by nanoseconds
      - Minor
      - Replaced by the reference start-up enabled by PD, for the model
-     - fault reference_start_by_pd, which fails power_good_time at every corner
+     - fault reference_start_by_pd, which fails power_good_time and reference_startup at every corner
    * - M2
      - A linear fit at 10 and 100 uA misses 50 uA by 0.066 of the drop
      - Minor

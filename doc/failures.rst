@@ -422,7 +422,7 @@ the run takes 10.9 CPU-min against 14.9 for the search, and the Thevenin lines
 through 10 and 100 uA lie within 0.41% of every point.
 
 2.22 Monte Carlo runs stopped in the carrier-off curve
------------------------------------------------------
+------------------------------------------------------
 
 In the 50-sample Monte Carlo of the regulation bench (make montecarlo), four
 runs (samples 8, 13, 20 and 44) stopped while the macro's carrier-off curve
@@ -435,13 +435,38 @@ in the results page and in signoff/pending.
 Commit cf56a67 raised the largest step of the carrier-off runs from 20 to 100 ns,
 which cut the trim's CPU time at tt to a third, and gave the antenna's midpoint
 1 pF to the substrate, with which one such run at tt that had stopped at node
-sourcep 0.3 us after a step of the hold went through. The same 50-sample Monte
+sourcep 0.9 us after a step of the hold went through. The same 50-sample Monte
 Carlo on that commit then lost 32 of its 51 runs: 28 stopped with a time step
 too small at node sourcep in a carrier-off run, most of them a few hundred ns
 after a step of the hold, and four in the first transient operating point. A
 larger step makes the stop far more frequent, which points at the step control
 after a step of the hold. Both changes were taken back, and the runs of 2a6a555
 stand as the record.
+
+2.23 CI over its CPU budget
+---------------------------
+
+The clean-clone runs of .ci/run took 173 CPU-min (28c55f6), 137.4 CPU-min
+(e9f9aaf) and 160.3 CPU-min (fa1f2b7) on this 8-core machine, against a budget
+of 150, the last two on the same day with the same carrier benches but for the
+model's rungs. The rectifier alone costs about a quarter of the macro a carrier
+cycle, so most of the time goes to the blocks' 106 transistors and 47
+resistors, evaluated at every step that the carrier sets. Three ways of making
+the simulator cheaper were tried on probe runs at tt, outside the benches:
+
+- The KLU solver. The rectifier's 1500-cycle source run took 64.5 CPU-s against
+  72.4, its ladder 3% less, and 0.6 us of the macro from rest 144.8 CPU-s
+  against 150.2. The ``load_step`` deck moved (VREG at 0.92 V after 2.99 us
+  against 2.45 us), and the ``receiver`` bench, run with KLU and the larger
+  carrier-off steps below together, stopped in its first carrier-off run with a
+  time step too small at node sourcep. Dropped for 4% on the macro.
+- Carrier-off steps of up to 100 ns in place of 20 ns (2.22): the trim took a
+  third of the time, but the Monte Carlo lost 32 of 51 runs. Dropped.
+- A truncation-error bound twice as loose (trtol 14 in place of 7): the source
+  run took 86.2 CPU-s against 72.4 and the ladder's currents rose by 4 to 8%. A
+  relative tolerance of 1e-3 had given a source 26% off. Dropped.
+
+The budget is not met, and the row ci_cpu_budget stays open.
 
 3. Regulator
 ============

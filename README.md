@@ -71,7 +71,7 @@ rectifier. Mismatch is six fixed-seed samples at tt.
 | slow_cold | ss | 1.2 V | 0 C | worst case |
 | fast_hot | ff | 2.2 V | 70 C | best case |
 
-The figures below come from one clean-clone run of `.ci/run` on commit 28c55f6.
+The figures below come from one clean-clone run of `.ci/run` on commit fa1f2b7.
 The rows of the carrier benches (`receiver`, `regulation`, `wakeup`, `startup`)
 and of `core` come from the extracted rectifier (Magic's netlist with the fingers
 joined) with the blocks' schematics. The rows of the block decks come from the
@@ -91,7 +91,7 @@ same corner. Worst means the worst corner or mismatch sample for the limit.
 | Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.990 V | tt sample 6 | met |
 | Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.009 V | tt sample 3 | met |
 | Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.57 us | slow_cold | missed |
-| PG after a 650 mV carrier starts (`model`, model) | at most 10 us | 10.35 us | slow_cold | missed |
+| PG after a 650 mV carrier starts (`model`, model) | at most 10 us | 9.98 us | slow_cold | met |
 | Model against transistors at 700 mV, 50 uA (`model`, model) | at most 3% | 0.96% | tt | met |
 | Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.7 nA | fast_hot | met |
 | Quiescent current (`quiescent`) | at most 8 uA | 4.08 uA | tt | met |
@@ -108,7 +108,7 @@ The design's own rows are listed next.
 | VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.979 V | slow_cold | missed |
 | PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 188 ns | fast_hot | missed |
 | Start from rest to VRECT = 1.05 V at 650 mV (`startup`, `signoff/startup.toml`) | at most 3 us | not reached in 3.2 us (0.75 V) | slow_cold | missed |
-| Ladder against free start of the rectifier (`model`) | at most 20% | 10.9% | slow_cold | met |
+| Ladder against free start of the rectifier (`model`) | at most 20% | 6.4% | slow_cold | met |
 | Least VREG in the duty-cycled sensor record (`model`, model) | at least 0.97 V | 0.996 V | tt | met |
 | PG held through the sensor record (`model`, model) | held | held | every corner | met |
 | Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.00 V | slow_cold | met |
@@ -125,10 +125,11 @@ The design's own rows are listed next.
 | VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 5.0 mV | slow_cold | missed |
 
 The planted Miller-capacitor fault is caught at every corner (phase margin 0.9
-to 9.1 deg). The planted reference start-up fault makes the model bench print
-PG at 12 us and stop at every corner, but signoff cannot count it as caught while
-power_good_time fails at slow_cold without it, so it is listed as open. The
-drawn core passes DRC and LVS, and its layout fault is caught by LVS.
+to 9.1 deg). The planted reference start-up fault has two entries: the model
+bench prints PG at 12 us and stops at every corner, which power_good_time
+catches, and the `reference_start` deck gives VREF's settling time as the run's
+28 us, which reference_startup catches. The drawn core passes DRC and LVS, and
+its layout fault is caught by LVS.
 
 At 700 mV and 100 uA the receiver bench gives VRECT of 1.13 to 1.16 V and an
 efficiency of 35.3% (tt), 37.5% (slow_cold) and 32.5% (fast_hot). The rectifier's
@@ -143,27 +144,35 @@ interpolated between holds at 1.00 and 1.05 V.
 From rest, the whole macro reaches VRECT = 1.05 V in 2.64 us at tt, 4.52 us at
 slow_cold and 2.02 us at fast_hot, and asserts PG at 5.86, 9.88 and 3.92 us
 (`make power-good-corners`, run of commit 2a6a555, in
-`signoff/power_good_corners.md`). The model gives PG at 5.91, 10.35 and 3.95 us.
+`signoff/power_good_corners.md`). The model gives PG at 5.89, 9.98 and 3.96 us.
 The Monte Carlo of `regulation` at tt (`make montecarlo`, run of commit 2a6a555,
 in `signoff/montecarlo.md`) gives VREG from 0.9861 to 1.0102 V over 47 of its 51
 runs; four runs stopped in the carrier-off curve on a time step too small. Every
 open item is listed in `signoff/pending`.
 
-The run took 27.6 min wall and 173 CPU-min on this 8-core machine, alone on it.
-The three configurations run side by side. The wall time is within the 30-minute
-aim, but the CPU time is over the 150 CPU-min budget: the model bench added
-30.5 CPU-min, and without it the run would have taken about 142 CPU-min. A
-2-core machine needs about 90 min. The CPU time of each carrier bench in that run
-is given below, from its `phases.log`. The decks, the faults, the extraction and
-`signoff/rectifier.toml` took the remaining 33 CPU-min.
+The run took 26.1 min wall and 160.3 CPU-min on this 8-core machine, alone on
+it, with the three configurations side by side. The wall time is within the
+30-minute aim, but the CPU time is over the 150 CPU-min budget, and it moves a
+good deal between runs of the same benches: the clean-clone run of e9f9aaf, the
+same carrier benches but the model's shorter rungs, took 21.5 min and 137.4
+CPU-min on the same day, and the one of 28c55f6 took 27.6 min and 173 CPU-min.
+The same bench takes a quarter more CPU time in CI than with two other runs
+beside it. A 2-core machine needs about 80 min. The CPU time of each carrier
+bench in the run of fa1f2b7 is given below, from its `phases.log`; they add up
+to 130.0 CPU-min. The decks, the faults, the extraction and
+`signoff/rectifier.toml` took the remaining 30 CPU-min.
 
 | Bench | tt | slow_cold | fast_hot | Each mismatch sample |
 |---|---|---|---|---|
-| `receiver` | 4.1 min | 4.2 min | 3.8 min | |
-| `regulation` | 7.5 min | 7.9 min | 7.4 min | 6.2 to 7.2 min |
-| `wakeup` | 4.2 min | 3.7 min | 3.2 min | |
-| `model` | 10.0 min | 11.0 min | 9.5 min | |
-| `startup` | | 22.4 min | | |
+| `receiver` | 3.2 min | 3.4 min | 3.0 min | |
+| `regulation` | 6.7 min | 7.0 min | 6.6 min | 6.3 to 7.2 min |
+| `wakeup` | 4.2 min | 4.0 min | 3.4 min | |
+| `model` | 9.8 min | 10.3 min | 8.4 min | |
+| `startup` | | 19.8 min | | |
+
+Three ways of making the simulator itself cheaper were tried and dropped
+(doc/failures.rst 2.23): the KLU solver, larger steps in the carrier-off runs
+and a looser truncation-error bound.
 
 ## 3. Use
 
@@ -296,7 +305,7 @@ The bench runs the steps below at each corner, in this order.
    20 Ohm give the small-signal capacitance at VRECT from 0 to 1.3 V.
 4. Ladder. From rest, VRECT is held at 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.05 and 1.15 V
    in one run. Each rung is read in 50-cycle windows until two windows agree
-   within 1 uA or 2%, for at most 600 cycles. A rung's charge is what its step
+   within 1 uA or 2%, for at most 1000 cycles. A rung's charge is what its step
    took beyond the rung's last reading, which holds the share of the pump
    capacitors and bias nodes, and the model's storage node takes that charge.
    The rungs at 1.05 and 1.15 V give the Thevenin source above the ladder.
@@ -315,56 +324,60 @@ The bench runs the steps below at each corner, in this order.
 
 The small-signal capacitance is 134 to 148 pF below 0.5 V and 262 to 266 pF at
 1.0 V, against 83 pF of MIM and 170 pF of gate drawn. With the carrier on, the
-ladder's steps take about 190 pF in the first 0.3 V and 300 to 320 pF near 1.0 V.
+ladder's steps take 190 to 215 pF in the first 0.3 V and 297 to 326 pF near 1.0 V.
 With the small-signal value the ladder reads the start about a quarter early
 (doc/failures.rst 7.1).
 
 ### 6.2 Figures
 
 The figures below come from `signoff sim -j 1 --samples 0` runs of the `model`
-bench on the rectifier's extracted netlist and the blocks' schematics. They are
-figures of the model, except the fit points and the free start, which are
-transistor runs of the rectifier alone. The clean-clone run of commit 28c55f6
-(section 2) gave the same rows to the printed digits, in 10.0, 11.0 and 9.5
-CPU-min.
+bench on the rectifier's extracted netlist and the blocks' schematics, on the
+tree of commit e102659, the three corners side by side on an otherwise idle
+machine. They are figures of the model, except the fit points and the free
+start, which are transistor runs of the rectifier alone. The clean-clone run of
+section 2 repeats its rows.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| PG after the 650 mV carrier starts (`power_good_us`) | 5.91 us | 10.35 us | 3.95 us | at most 10 us |
-| VRECT reaches 1.05 V | 2.65 us | 5.05 us | 2.00 us | |
-| READY after that | 1.30 us | 1.88 us | 0.75 us | |
-| VREG at 0.9 V after READY | 1.76 us | 3.09 us | 1.04 us | |
+| PG after the 650 mV carrier starts (`power_good_us`) | 5.89 us | 9.98 us | 3.96 us | at most 10 us |
+| VRECT reaches 1.05 V | 2.64 us | 4.65 us | 2.00 us | |
+| READY after that | 1.30 us | 1.90 us | 0.75 us | |
+| VREG at 0.9 V after READY | 1.76 us | 3.10 us | 1.04 us | |
 | PG after that | 0.19 us | 0.33 us | 0.16 us | |
-| Model against transistors at 700 mV, 50 uA (`rectifier_error_pct`) | 0.96% | 0.75% | 0.55% | at most 3% |
-| Thevenin source at 700 mV | 1.218 V, 673 Ohm | 1.247 V, 1173 Ohm | 1.213 V, 848 Ohm | |
+| Model against transistors at 700 mV, 50 uA (`rectifier_error_pct`) | 0.96% | 0.79% | 0.57% | at most 3% |
+| Thevenin source at 700 mV | 1.219 V, 682 Ohm | 1.247 V, 1144 Ohm | 1.213 V, 845 Ohm | |
 | Free start of the rectifier | 0.927 V at 2.2 us | 0.525 V at 2.2 us | 1.05 V at 1.97 us | |
-| Ladder to the same level | 2.22 us | 2.44 us | 1.95 us | |
-| Gap between them (`start_gap_pct`) | 0.7% | 10.9% | 1.0% | at most 20% |
+| Ladder to the same level | 2.20 us | 2.34 us | 1.95 us | |
+| Gap between them (`start_gap_pct`) | 0.02% | 6.4% | 1.0% | at most 20% |
 | Least VREG of the sensor record (`duty_vreg_min_v`) | 0.996 V | 0.997 V | 1.011 V | at least 0.97 V |
 | PG held over the record (`duty_pg_held`) | yes | yes | yes | held |
-| CPU time of the bench | 8.0 min | 8.4 min | 7.5 min | |
+| CPU time of the bench | 7.7 min | 8.4 min | 6.7 min | |
 
-The CPU times above were measured while the machine carried one other run. The
-same bench took 9 to 11 CPU-min in earlier runs while the machine carried four
-or five, so the rectifier's cost a cycle, 0.05 to 0.07 CPU-s, sets most of it:
-the runs hold about 7600 (tt), 8100 (slow_cold) and 6800 (fast_hot) carrier
-cycles.
+The rectifier's cost a cycle, 0.05 to 0.07 CPU-s, sets most of the CPU time: the
+runs hold about 7600 (tt), 8800 (slow_cold) and 6800 (fast_hot) carrier cycles.
+The same bench takes a fifth to a half more CPU time while the machine carries
+other runs.
 
-At tt and slow_cold the rungs at 0.3 to 0.8 V took their full 600 cycles, as did
-the rung at 0.6 V at fast_hot, and they still rose by 1.5 to 3.8 uA a window.
+Each rung ended on two windows within 1 uA or 2%, except the rung at 0.3 V at
+slow_cold, which ended at its 1000 cycles 1.06 uA above the window before. At
+slow_cold the rungs at 0.3 to 0.8 V took 800 to 1000 cycles. With a cap of 600
+cycles they still rose by 1.5 to 3.8 uA a window and the model gave PG at
+10.35 us at slow_cold (doc/failures.rst 7.3).
 Less the blocks' settled current with 10 kOhm at VREG, the ladder falls short by
 15 uA (tt) to 42 uA (slow_cold) near 1.0 V, so a start against that load would
 never reach 1.05 V. A start does not meet that load, because the LDO is held off
 until READY. The ladder is therefore compared with the free start without load,
 and the model takes the blocks' current from their own run.
 
-At slow_cold the model's PG misses 10 us by 0.35 us. Its blocks' delays agree
-with the whole macro's `power_good` bench within 0.05 us, and the difference is
-the ladder's slower rise (doc/failures.rst 7.3). That bench gives 5.86, 9.88
-and 3.92 us at tt, slow_cold and fast_hot (`make power-good-corners` on commit
-2a6a555). With 100 uA drawn at 650 mV, VRECT at slow_cold keeps falling after PG
+At slow_cold the model's PG comes 24 ns inside 10 us, and 0.10 us after the
+whole macro's `power_good` bench, whose own margin there is 0.12 us. The
+blocks' delays agree with that bench within 0.05 us, and the model reaches
+VRECT = 1.05 V 0.13 us later than the macro (4.65 against 4.52 us). That bench
+gives 5.86, 9.88 and 3.92 us at tt, slow_cold and fast_hot (`make
+power-good-corners` on commit 2a6a555). With 100 uA drawn at 650 mV, VRECT at slow_cold keeps falling after PG
 on the model, as in the `regulation` bench.
 
 The planted fault `tests/faults/reference_start_by_pd.patch` leaves the
 reference without its start-up kick. The bench then ends after the blocks' wake
-with `power_good_us` = 12 us at every corner, in 3 to 8 CPU-s.
+with `power_good_us` = 12 us at every corner, in 3 to 8 CPU-s, and the
+`reference_start` deck gives VREF's settling time as the run's 28 us.
