@@ -752,7 +752,8 @@ sections 1.4 to 1.6, 1.9, 1.10 and 3.5.
        those curves made far more runs stop so, and the cause is not traced.
    * - CI time
      - Run CI took 26.1 min wall but 160.3 CPU-min, over the 150 CPU-min
-       budget; clean-clone runs of the same benches took 137.4 to 173 CPU-min.
+       budget; clean-clone runs of the same benches took 137.4 to 173 CPU-min
+       (153.6 CPU-min for f0865d5).
    * - Adaptive tuning
      - The adaptive tuning-capacitor array with its search logic is not built.
    * - Loop at fast_hot_low

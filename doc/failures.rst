@@ -447,9 +447,9 @@ stand as the record.
 ---------------------------
 
 The clean-clone runs of .ci/run took 173 CPU-min (28c55f6), 137.4 CPU-min
-(e9f9aaf) and 160.3 CPU-min (fa1f2b7) on this 8-core machine, against a budget
-of 150, the last two on the same day with the same carrier benches but for the
-model's rungs. The rectifier alone costs about a quarter of the macro a carrier
+(e9f9aaf), 160.3 CPU-min (fa1f2b7) and 153.6 CPU-min (f0865d5) on this 8-core
+machine, against a budget of 150, the last three on the same day with the same
+carrier benches but for the model's rungs. The rectifier alone costs about a quarter of the macro a carrier
 cycle, so most of the time goes to the blocks' 106 transistors and 47
 resistors, evaluated at every step that the carrier sets. Three ways of making
 the simulator cheaper were tried on probe runs at tt, outside the benches:

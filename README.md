@@ -155,7 +155,9 @@ it, with the three configurations side by side. The wall time is within the
 30-minute aim, but the CPU time is over the 150 CPU-min budget, and it moves a
 good deal between runs of the same benches: the clean-clone run of e9f9aaf, the
 same carrier benches but the model's shorter rungs, took 21.5 min and 137.4
-CPU-min on the same day, and the one of 28c55f6 took 27.6 min and 173 CPU-min.
+CPU-min on the same day, the one of f0865d5, which differs from fa1f2b7 in its
+pages alone and gave the same figures, 24.8 min and 153.6 CPU-min, and the one
+of 28c55f6 27.6 min and 173 CPU-min.
 The same bench takes a quarter more CPU time in CI than with two other runs
 beside it. A 2-core machine needs about 80 min. The CPU time of each carrier
 bench in the run of fa1f2b7 is given below, from its `phases.log`; they add up
