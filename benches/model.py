@@ -177,6 +177,7 @@ def run():
             name = f"rung_{rung.held:.2f}".replace(".", "v")
             figures.update({f"{name}_ua": rung.current * 1e6, f"{name}_cycles": rung.cycles,
                             f"{name}_change_ua": rung.change * 1e6, f"{name}_settled": float(rung.settled)})
+        figures["ladder_settled"] = float(all(rung.settled for rung in (*rungs, top)))
 
         # Blocks on the model's rise
         net = ladder.less(voltages, levels["supplied"])
@@ -213,6 +214,7 @@ def run():
         for index, point in enumerate(points):
             figures.update({f"fit_{index}_v": point.vrect, f"fit_{index}_ua": point.current * 1e6,
                             f"fit_{index}_pins_mv": point.pins * 1e3, f"fit_{index}_settled": float(point.settled)})
+        figures["fit_settled"] = float(all(point.settled for point in points))
 
         # Free start against the ladder
         with carrier.phase(corner, "free start", rectifier):

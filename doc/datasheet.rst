@@ -740,7 +740,10 @@ sections 1.4 to 1.6, 1.9, 1.10 and 3.5.
    * - Settled points
      - The receiver and regulation runs miss their settled-point, amplitude
        and drift rows, because each bias node carries about 8.5 pF of coupled
-       gates on a replica of about 1 uA.
+       gates on a replica of about 1 uA. For the same reason the wake-up
+       bench's two fit points miss by up to 43.9 mV, the model's 700 mV fit
+       holds end unsettled, and its ladder rung at 0.3 V at slow_cold ends
+       1.06 uA from agreement.
    * - Reverse charge
      - The reverse charge of each rectifier device type is not printed, because
        the compact model's drain current reads as zero through the shared

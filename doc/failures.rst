@@ -736,3 +736,16 @@ margin of the design itself there (9.88 us on transistors). The ladder holds
 4300 cycles at slow_cold against 3600 before. These figures come from
 ``signoff sim`` runs of the model bench on the tree of the commit that brought
 the longer rungs.
+
+7.4 Fit points held by no row
+-----------------------------
+
+The model's 700 mV fit and the wake-up bench's fitted source resistance were
+read from held points whose settling was printed but held by no row. The clean-
+clone run of f0865d5 shows that none of the model's four fit holds ended
+settled at tt or fast_hot and two of four at slow_cold, within their four
+50-cycle windows, and that the wake-up bench's two points ended their search
+43.9 mV (tt), 9.8 mV (slow_cold) and 14.9 mV (fast_hot) from settled, for the
+bias-node recovery of 1.9. Rows wakeup_fit_settled, wakeup_fit_amplitude,
+model_ladder_settled, model_fit_settled and model_fit_amplitude now hold them,
+and the four that fail are listed as open. Not fixed.

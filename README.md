@@ -123,6 +123,11 @@ The design's own rows are listed next.
 | Settled-point error, regulation | at most 1 mV | 26.9 mV | fast_hot | missed |
 | Settled-point amplitude, regulation | at most 1% | 1.28% | slow_cold | missed |
 | VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 5.0 mV | slow_cold | missed |
+| Settled-point error of the wake-up fit points (`wakeup`) | at most 1 mV | 43.9 mV | tt | missed |
+| Pin amplitude of the wake-up fit points (`wakeup`) | at most 1% | 1.39% | tt | missed |
+| Every ladder rung settled (`model`) | settled | rung at 0.3 V unsettled | slow_cold | missed |
+| Every 700 mV fit hold settled (`model`) | settled | none of four | tt | missed |
+| Pin amplitude of the 700 mV fit holds (`model`) | at most 1% | 0.85% | tt | met |
 
 The planted Miller-capacitor fault is caught at every corner (phase margin 0.9
 to 9.1 deg). The planted reference start-up fault has two entries: the model
