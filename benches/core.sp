@@ -152,7 +152,9 @@ if (vrect_last > 0) and (vrect_first > 0) and (pin_power > 0) and (pins > 0)
   let vrect_v = vrect_last
   let pins_mv = 500 * pins
   let input_uw = 1e6 * pin_power
+  let vrect_drift_mv = abs(vrect_change_mv)
   echo "vrect_change_mv = $&vrect_change_mv"
+  echo "vrect_drift_mv = $&vrect_drift_mv"
   echo "vrect_v = $&vrect_v"
   echo "pins_mv = $&pins_mv"
   echo "input_uw = $&input_uw"

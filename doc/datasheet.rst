@@ -355,6 +355,48 @@ table.
      - model
      - CI
      - met
+   * - Settled-point error of the wake-up bench's two 700 mV fit points
+     - at most 1 mV
+     - 43.9 mV
+     - tt
+     - extracted core
+     - CI
+     - missed
+   * - Pin amplitude of the wake-up bench's fit points
+     - at most 1%
+     - 1.39%
+     - tt
+     - extracted core
+     - CI
+     - missed
+   * - Every rung of the model's ladder settled
+     - settled
+     - rung at 0.3 V unsettled
+     - slow_cold
+     - extracted core
+     - CI
+     - missed
+   * - Every 700 mV fit hold of the model settled
+     - settled
+     - none of four
+     - tt
+     - extracted core
+     - CI
+     - missed
+   * - Pin amplitude of the model's 700 mV fit holds
+     - at most 1%
+     - 0.85%
+     - tt
+     - extracted core
+     - CI
+     - met
+   * - VRECT drift of the rectifier core alone over its last 100 cycles
+     - at most 0.25 mV
+     - 0.785 mV
+     - slow_cold
+     - extracted core
+     - CI
+     - missed
    * - Limiter clamp at 1 mA
      - at most 2.2 V
      - 2.00 V

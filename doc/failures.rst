@@ -737,8 +737,8 @@ margin of the design itself there (9.88 us on transistors). The ladder holds
 ``signoff sim`` runs of the model bench on the tree of the commit that brought
 the longer rungs.
 
-7.4 Fit points held by no row
------------------------------
+7.4 Fit points and core drift held by no row
+---------------------------------------------
 
 The model's 700 mV fit and the wake-up bench's fitted source resistance were
 read from held points whose settling was printed but held by no row. The clean-
@@ -748,4 +748,8 @@ settled at tt or fast_hot and two of four at slow_cold, within their four
 43.9 mV (tt), 9.8 mV (slow_cold) and 14.9 mV (fast_hot) from settled, for the
 bias-node recovery of 1.9. Rows wakeup_fit_settled, wakeup_fit_amplitude,
 model_ladder_settled, model_fit_settled and model_fit_amplitude now hold them,
-and the four that fail are listed as open. Not fixed.
+and the four that fail are listed as open. The core bench of
+signoff/rectifier.toml accepted its point with up to 1 mV of drift between its
+last two windows, four times what the macro's drift rows allow; row core_drift
+now holds it to 0.25 mV, and it fails at slow_cold (0.785 mV) and fast_hot
+(0.42 mV). Not fixed.

@@ -77,7 +77,8 @@ and of `core` come from the extracted rectifier (Magic's netlist with the finger
 joined) with the blocks' schematics. The rows of the block decks come from the
 blocks' schematics, with the extracted rectifier as VRECT's load. Rows marked
 model are figures of the model, whose parameters come from transistor runs of the
-same corner. Worst means the worst corner or mismatch sample for the limit.
+same corner; rows of the `model` bench marked extracted are those transistor
+runs, on the extracted rectifier. Worst means the worst corner or mismatch sample for the limit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -108,7 +109,7 @@ The design's own rows are listed next.
 | VRECT at 650 mV, 100 uA (`regulation`) | at least 1.2 V | 0.979 V | slow_cold | missed |
 | PG valid on a supply ramp and a carrier loss (`reset_sequence`) | 0 ns | 188 ns | fast_hot | missed |
 | Start from rest to VRECT = 1.05 V at 650 mV (`startup`, `signoff/startup.toml`) | at most 3 us | not reached in 3.2 us (0.75 V) | slow_cold | missed |
-| Ladder against free start of the rectifier (`model`) | at most 20% | 6.4% | slow_cold | met |
+| Ladder against free start of the rectifier (`model`, model and extracted) | at most 20% | 6.4% | slow_cold | met |
 | Least VREG in the duty-cycled sensor record (`model`, model) | at least 0.97 V | 0.996 V | tt | met |
 | PG held through the sensor record (`model`, model) | held | held | every corner | met |
 | Limiter clamp at 1 mA (`limiter`) | at most 2.2 V | 2.00 V | slow_cold | met |
@@ -125,9 +126,10 @@ The design's own rows are listed next.
 | VRECT drift over the last 100 cycles, regulation | at most 0.25 mV | 5.0 mV | slow_cold | missed |
 | Settled-point error of the wake-up fit points (`wakeup`) | at most 1 mV | 43.9 mV | tt | missed |
 | Pin amplitude of the wake-up fit points (`wakeup`) | at most 1% | 1.39% | tt | missed |
-| Every ladder rung settled (`model`) | settled | rung at 0.3 V unsettled | slow_cold | missed |
-| Every 700 mV fit hold settled (`model`) | settled | none of four | tt | missed |
-| Pin amplitude of the 700 mV fit holds (`model`) | at most 1% | 0.85% | tt | met |
+| Every ladder rung settled (`model`, extracted) | settled | rung at 0.3 V unsettled | slow_cold | missed |
+| Every 700 mV fit hold settled (`model`, extracted) | settled | none of four | tt | missed |
+| Pin amplitude of the 700 mV fit holds (`model`, extracted) | at most 1% | 0.85% | tt | met |
+| VRECT drift over the last 100 cycles, extracted core alone (`signoff/rectifier.toml`, `core`) | at most 0.25 mV | 0.785 mV | slow_cold | missed |
 
 The planted Miller-capacitor fault is caught at every corner (phase margin 0.9
 to 9.1 deg). The planted reference start-up fault has two entries: the model
