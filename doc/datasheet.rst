@@ -127,7 +127,7 @@ same extracted rectifier cell, which there only loads VRECT.
      - Commit
    * - CI
      - clean-clone run of the whole sign-off (``.ci/run``)
-     - fa1f2b7
+     - 2f11bec
    * - XING
      - ``make crossings``, its results page
      - 2a6a555
@@ -796,9 +796,9 @@ sections 1.4 to 1.6, 1.9, 1.10 and 3.5.
        The other 47 give VREG from 0.9861 to 1.0102 V. Larger time steps in
        those curves made far more runs stop so, and the cause is not traced.
    * - CI time
-     - Run CI took 26.1 min wall but 160.3 CPU-min, over the 150 CPU-min
-       budget; clean-clone runs of the same benches took 137.4 to 173 CPU-min
-       (153.6 CPU-min for f0865d5).
+     - Run CI took 21.3 min wall and 129.5 CPU-min, within the 150 CPU-min
+       budget, but clean-clone runs of the same benches took 137.4 to
+       173 CPU-min, over it in three of five runs.
    * - Adaptive tuning
      - The adaptive tuning-capacitor array with its search logic is not built.
    * - Loop at fast_hot_low

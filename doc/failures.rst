@@ -447,9 +447,9 @@ stand as the record.
 ---------------------------
 
 The clean-clone runs of .ci/run took 173 CPU-min (28c55f6), 137.4 CPU-min
-(e9f9aaf), 160.3 CPU-min (fa1f2b7) and 153.6 CPU-min (f0865d5) on this 8-core
-machine, against a budget of 150, the last three on the same day with the same
-carrier benches but for the model's rungs. The rectifier alone costs about a quarter of the macro a carrier
+(e9f9aaf), 160.3 CPU-min (fa1f2b7), 153.6 CPU-min (f0865d5) and 129.5 CPU-min
+(2f11bec) on this 8-core machine, against a budget of 150, the last four on the
+same day with the same carrier benches but for the model's rungs. The rectifier alone costs about a quarter of the macro a carrier
 cycle, so most of the time goes to the blocks' 106 transistors and 47
 resistors, evaluated at every step that the carrier sets. Three ways of making
 the simulator cheaper were tried on probe runs at tt, outside the benches:
@@ -466,7 +466,7 @@ the simulator cheaper were tried on probe runs at tt, outside the benches:
   run took 86.2 CPU-s against 72.4 and the ladder's currents rose by 4 to 8%. A
   relative tolerance of 1e-3 had given a source 26% off. Dropped.
 
-The budget is not met, and the row ci_cpu_budget stays open.
+The budget is not held from run to run, and the row ci_cpu_budget stays open.
 
 3. Regulator
 ============

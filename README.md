@@ -71,7 +71,7 @@ rectifier. Mismatch is six fixed-seed samples at tt.
 | slow_cold | ss | 1.2 V | 0 C | worst case |
 | fast_hot | ff | 2.2 V | 70 C | best case |
 
-The figures below come from one clean-clone run of `.ci/run` on commit fa1f2b7.
+The figures below come from one clean-clone run of `.ci/run` on commit 2f11bec.
 The rows of the carrier benches (`receiver`, `regulation`, `wakeup`, `startup`)
 and of `core` come from the extracted rectifier (Magic's netlist with the fingers
 joined) with the blocks' schematics. The rows of the block decks come from the
@@ -157,19 +157,18 @@ in `signoff/montecarlo.md`) gives VREG from 0.9861 to 1.0102 V over 47 of its 51
 runs; four runs stopped in the carrier-off curve on a time step too small. Every
 open item is listed in `signoff/pending`.
 
-The run took 26.1 min wall and 160.3 CPU-min on this 8-core machine, alone on
-it, with the three configurations side by side. The wall time is within the
-30-minute aim, but the CPU time is over the 150 CPU-min budget, and it moves a
-good deal between runs of the same benches: the clean-clone run of e9f9aaf, the
-same carrier benches but the model's shorter rungs, took 21.5 min and 137.4
-CPU-min on the same day, the one of f0865d5, which differs from fa1f2b7 in its
-pages alone and gave the same figures, 24.8 min and 153.6 CPU-min, and the one
-of 28c55f6 27.6 min and 173 CPU-min.
+The run took 21.3 min wall and 129.5 CPU-min on this 8-core machine, alone on
+it, with the three configurations side by side, within the 30-minute and
+150 CPU-min budget. The CPU time moves a good deal between runs of the same
+benches, though: on the same day the clean-clone runs of e9f9aaf (the model's
+shorter rungs), fa1f2b7 and f0865d5 took 137.4, 160.3 and 153.6 CPU-min
+(21.5, 26.1 and 24.8 min), and the one of 28c55f6 took 173 CPU-min (27.6 min),
+so the budget is met in two of five runs.
 The same bench takes a quarter more CPU time in CI than with two other runs
 beside it. A 2-core machine needs about 80 min. The CPU time of each carrier
-bench in the run of fa1f2b7 is given below, from its `phases.log`; they add up
-to 130.0 CPU-min. The decks, the faults, the extraction and
-`signoff/rectifier.toml` took the remaining 30 CPU-min.
+bench in the run of fa1f2b7, one of the slower runs, is given below, from its
+`phases.log`; they add up to 130.0 CPU-min. The decks, the faults, the
+extraction and `signoff/rectifier.toml` took the remaining 30 CPU-min.
 
 | Bench | tt | slow_cold | fast_hot | Each mismatch sample |
 |---|---|---|---|---|
