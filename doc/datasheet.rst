@@ -232,7 +232,8 @@ worst corner or mismatch sample against the limit.
      - extracted core
      - CI
      - missed
-   * - PG after a 650 mV carrier starts
+   * - PG after a 650 mV carrier starts (source set for 650 mV at the pins with
+       VRECT held at 1.05 V)
      - at most 10 us
      - 9.98 us
      - slow_cold
@@ -281,13 +282,15 @@ worst corner or mismatch sample against the limit.
      - schematic
      - CI
      - missed
-   * - Reset hysteresis (stretch)
+   * - Reset hysteresis (stretch). The reset deck's 17.5 mV/us triangle adds
+       the comparator's delay to both trip points, so its reading is not the
+       hysteresis.
      - at least 50 mV
-     - 60.6 mV
-     - fast_hot
+     - VREF/16 (50 mV at VREF = 0.80 V)
+     - every corner
      - schematic
      - CI
-     - met
+     - missed on a slow ramp in some mismatch samples and at ss, 70 C
    * - Efficiency of the rectifier core alone at 700 mV and 100 uA
      - at least 30%
      - 32.9%
@@ -542,6 +545,9 @@ there.
      - 65.85 mV
      - at least 50 mV (stretch)
 
+The reset deck's 17.5 mV/us triangle adds the comparator's delay to both trip
+points, so its reading is not the hysteresis.
+
 At fast_hot_low the pass device is in dropout with VRECT at 1.00 V, so the loop
 deck prints no phase margin and no DC gain there. The other crossings give 71.1
 to 72.2 deg and 72.7 to 90.2 dB, and the loop is stable at VRECT = 1.10 V.
@@ -670,6 +676,10 @@ PD is high.
 
 The start from rest of the whole macro on a 650 mV carrier with 10 kOhm at VREG
 and PD low gave the times in the following table (extracted core, run PGOOD).
+The carrier's source is fixed from its start and set for 650 mV at the pins with
+VRECT held at 1.05 V, so the pins carry more while the rectifier is at rest.
+With the pins held at 650 mV from the carrier's first cycle, PG comes later than
+10 us at slow_cold.
 Times are from the carrier's start, and PG is taken where it rises through 0.5 V.
 
 .. list-table::
@@ -700,7 +710,7 @@ Times are from the carrier's start, and PG is taken where it rises through 0.5 V
 VREG had not reached 0.97 V when PG rose in any of these runs. The transistor
 runs assert PG within 10 us, with 0.12 us to spare at slow_cold. The row itself
 is judged on the model, which meets it at slow_cold with 24 ns to spare: its
-ladder of held VRECT reaches 1.05 V at 4.65 us, 0.13 us after the transistors,
+ladder of held VRECT, on the same source, reaches 1.05 V at 4.65 us, 0.13 us after the transistors,
 and its blocks' delays agree with theirs within 0.05 us. VRECT reaches 1.05 V after 4.52 us at slow_cold, against the
 3 us of the design's start-up row, which the CI run judges at 0.75 V after
 3.2 us.

@@ -92,14 +92,14 @@ runs, on the extracted rectifier. Worst means the worst corner or mismatch sampl
 | Lowest VREG over 6 mismatch samples (`regulation`) | at least 0.97 V | 0.990 V | tt sample 6 | met |
 | Highest VREG over 6 mismatch samples (`regulation`) | at most 1.03 V | 1.009 V | tt sample 3 | met |
 | Wake-up, VREG within 1% (`wakeup`) | at most 5 us | 5.57 us | slow_cold | missed |
-| PG after a 650 mV carrier starts (`model`, model) | at most 10 us | 9.98 us | slow_cold | met |
+| PG after a 650 mV carrier starts (source set for 650 mV at the pins with VRECT held at 1.05 V) (`model`, model) | at most 10 us | 9.98 us | slow_cold | met |
 | Model against transistors at 700 mV, 50 uA (`model`, model) | at most 3% | 0.96% | tt | met |
 | Power-down current, 2.2 V (`powerdown`) | at most 100 nA | 2.7 nA | fast_hot | met |
 | Quiescent current (`quiescent`) | at most 8 uA | 4.08 uA | tt | met |
 | LDO phase margin, 10 to 100 uA (`regulator_loop`) | at least 45 deg | 71.8 deg | tt | met |
 | Reference start-up (`reference_start`) | at most 5 us | 0.67 us | slow_cold | met |
 | Reference drift after trim (`reference`, stretch) | at most 150 ppm/C | 188 ppm/C | slow_cold | missed |
-| Reset hysteresis (`reset`, stretch) | at least 50 mV | 60.6 mV | fast_hot | met |
+| Reset hysteresis (`reset`, stretch) | at least 50 mV | VREF/16 (50 mV at VREF = 0.80 V) | every corner | missed on a slow ramp in some mismatch samples and at ss, 70 C |
 | Core efficiency, extracted rectifier alone (`signoff/rectifier.toml`, `core`) | at least 30% | 32.9% | fast_hot | met |
 
 The design's own rows are listed next.
@@ -311,11 +311,12 @@ The bench runs the steps below at each corner, in this order.
    `startup` bench.
 3. Storage capacitance. With the carrier off, 20 mV steps of the hold through
    20 Ohm give the small-signal capacitance at VRECT from 0 to 1.3 V.
-4. Ladder. From rest, VRECT is held at 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.05 and 1.15 V
-   in one run. Each rung is read in 50-cycle windows until two windows agree
-   within 1 uA or 2%, for at most 1000 cycles. A rung's charge is what its step
-   took beyond the rung's last reading, which holds the share of the pump
-   capacitors and bias nodes, and the model's storage node takes that charge.
+4. Ladder. From rest and on the same source as the `startup` bench, VRECT is
+   held at 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.05 and 1.15 V in one run. Each rung is
+   read in 50-cycle windows until two windows agree within 1 uA or 2%, for at
+   most 1000 cycles. A rung's charge is what its step took beyond the rung's
+   last reading, which holds the share of the pump capacitors and bias nodes,
+   and the model's storage node takes that charge.
    The rungs at 1.05 and 1.15 V give the Thevenin source above the ladder.
 5. Blocks on the rise. The blocks run from rest, PD low, with 10 kOhm at VREG and
    VRECT as the model makes it, first from the ladder alone and then less the
