@@ -288,8 +288,8 @@ worst corner or mismatch sample against the limit.
      - at least 50 mV
      - VREF/16 (50 mV at VREF = 0.80 V)
      - every corner
-     - schematic
-     - CI
+     - schematic divider
+     - none
      - missed on a slow ramp in some mismatch samples and at ss, 70 C
    * - Efficiency of the rectifier core alone at 700 mV and 100 uA
      - at least 30%

@@ -99,7 +99,7 @@ runs, on the extracted rectifier. Worst means the worst corner or mismatch sampl
 | LDO phase margin, 10 to 100 uA (`regulator_loop`) | at least 45 deg | 71.8 deg | tt | met |
 | Reference start-up (`reference_start`) | at most 5 us | 0.67 us | slow_cold | met |
 | Reference drift after trim (`reference`, stretch) | at most 150 ppm/C | 188 ppm/C | slow_cold | missed |
-| Reset hysteresis (`reset`, stretch) | at least 50 mV | VREF/16 (50 mV at VREF = 0.80 V) | every corner | missed on a slow ramp in some mismatch samples and at ss, 70 C |
+| Reset hysteresis (divider of the schematic, stretch) | at least 50 mV | VREF/16 (50 mV at VREF = 0.80 V) | every corner | missed on a slow ramp in some mismatch samples and at ss, 70 C |
 | Core efficiency, extracted rectifier alone (`signoff/rectifier.toml`, `core`) | at least 30% | 32.9% | fast_hot | met |
 
 The design's own rows are listed next.
@@ -311,12 +311,12 @@ The bench runs the steps below at each corner, in this order.
    `startup` bench.
 3. Storage capacitance. With the carrier off, 20 mV steps of the hold through
    20 Ohm give the small-signal capacitance at VRECT from 0 to 1.3 V.
-4. Ladder. From rest and on the same source as the `startup` bench, VRECT is
-   held at 0, 0.3, 0.6, 0.8, 0.9, 1.0, 1.05 and 1.15 V in one run. Each rung is
-   read in 50-cycle windows until two windows agree within 1 uA or 2%, for at
-   most 1000 cycles. A rung's charge is what its step took beyond the rung's
-   last reading, which holds the share of the pump capacitors and bias nodes,
-   and the model's storage node takes that charge.
+4. Ladder. From rest and on the source of step 2, VRECT is held at 0, 0.3, 0.6,
+   0.8, 0.9, 1.0, 1.05 and 1.15 V in one run. Each rung is read in 50-cycle windows
+   until two windows agree within 1 uA or 2%, for at most 1000 cycles. A rung's
+   charge is what its step took beyond the rung's last reading, which holds the
+   share of the pump capacitors and bias nodes, and the model's storage node takes
+   that charge.
    The rungs at 1.05 and 1.15 V give the Thevenin source above the ladder.
 5. Blocks on the rise. The blocks run from rest, PD low, with 10 kOhm at VREG and
    VRECT as the model makes it, first from the ladder alone and then less the
