@@ -339,3 +339,26 @@ start-up.
      - No pump, so the start is set by the VRECT-fed NMOS biases
      - row startup_time
 
+
+6. Findings on the corners-closed circuit
+=========================================
+
+Of the findings on the corners-closed circuit, E15 is listed in the following
+table. The others, E10 to E14, E16 and E17, are not yet recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E15
+     - The reset deck's 17.5 mV/us triangle adds the comparator's delay to
+       the divider's VREF/16
+     - Minor
+     - Deck unchanged, since a stretch row gates nothing. The results give
+       VREF/16
+     - row reset_hysteresis (stretch)
