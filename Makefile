@@ -42,9 +42,11 @@ pending:
 # Layout
 # ----------------------------------------------------------------------------
 
-# remade on every call, so a patched script in a copy of the tree is redrawn
+# remade on every call, so a patched script in a copy of the tree is redrawn;
+# ties.py fails it where a part of N+ Activ lies beyond 20 um of a tie (LU.b)
 layout:
 	$(KLAYOUT_PYTHON) layout/rectifier.py build/gds/fathar_rectifier.gds
+	$(KLAYOUT_PYTHON) layout/ties.py build/gds/fathar_rectifier.gds
 	$(PYTHON) layout/schematic.py netlist/fathar_rectifier.spice build/netlist/fathar_rectifier.spice
 
 # Magic's netlist with each device's fingers joined, for the benches

@@ -751,6 +751,13 @@ The core holds 161144 um2 of MIM. The drawn core is held to DRC, LVS and the cor
 efficiency row, and the carrier testbenches simulate the rectifier from its
 extraction. The tuning cell, limiter, reference, LDO and reset are not drawn.
 
+Every part of N+ Activ outside NWell lies within 20 um of a substrate tie, as
+the PDK's latch-up rule LU.b asks. Each thick-oxide gate unit, 122 um long, has a
+tie along its row 2 um above its gate strap, and each 30 um stage-2 NMOS has a
+tie at either end inside its isolated p-well. The PDK's DRC deck flags only a
+shape of N+ Activ that no tie reaches at all, so ``make layout`` also reads the
+rule part by part with ``layout/ties.py``, which finds no part beyond 20 um.
+
 .. figure:: rectifier_layout.png
 
    Drawn rectifier core, from the GDS of ``make layout`` (picture by ``make

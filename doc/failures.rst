@@ -669,6 +669,18 @@ reading (5.0 mV). Taking a calm reading twice left 2.5 mV, and a rest of 3000
 cycles left 1.1 mV at VRECT 1.153 V, where the efficiency reads 36.2%. This
 failure is not fixed yet.
 
+6.6 N+ Activ beyond the reach of its ties
+-----------------------------------------
+
+The kit's latch-up rule LU.b holds each part of N+ Activ outside NWell to at
+most 20 um from a substrate tie. The thick-oxide gate units under C_S are 122 um
+long and the stage-2 NMOS 30 um, and each had one tie, at its left end, so 38
+pieces of N+ Activ lay beyond 20 um. The kit's DRC deck flags only a shape that
+no tie reaches at all, and passed the core. Each gate unit now has a tie along
+its row, 2 um above its gate strap, and each stage-2 NMOS a second tie past its
+right end, in an isolated p-well about 3 um wider. ``layout/ties.py`` reads the rule
+part by part on every ``make layout`` and finds no part beyond 20 um.
+
 
 7. Model
 ========

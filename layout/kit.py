@@ -203,11 +203,12 @@ def snap(value, grid=0.005):
 class Terminals:
     """Strap boxes of a drawn transistor: gate and source on Metal1, drain on Metal2."""
 
-    def __init__(self, gate, source, drain, outline, sources=(), drains=()):
+    def __init__(self, gate, source, drain, outline, active, sources=(), drains=()):
         self.gate = gate
         self.source = source
         self.drain = drain
         self.outline = outline
+        self.active = active              # box of the device's Activ
         self.sources = list(sources)      # x of each source strip
         self.drains = list(drains)        # x of each drain strip
 
@@ -252,5 +253,8 @@ def transistor(canvas, pcell, w, l, ng, x, y, strap=0.6):
     canvas.box("Metal2", drain_bus.left, drain_bus.bottom, drain_bus.right, drain_bus.top)
 
     outline = db.DBox(left, source_bus.bottom, right, drain_bus.top)
-    return Terminals(gate_bus, source_bus, drain_bus, outline,
+    active = db.DBox()
+    for box in canvas.shapes_of(cell, transform, "Activ"):
+        active += box
+    return Terminals(gate_bus, source_bus, drain_bus, outline, active,
                      [strip.center().x for strip in strips[0::2]], [strip.center().x for strip in strips[1::2]])

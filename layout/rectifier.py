@@ -196,20 +196,31 @@ class Drawing:
                        y + w / ng + 0.62)
             self.pick(self.net(nets["b"], side), mos.outline.left + 0.5 * span, tap_y + 0.5,
                       channel, "Metal1")
+        return mos
 
     def isolated(self, size, x, y, channel, nets, side):
-        """NMOS in the kit's isolated p-well, with a p-well tie on its left."""
+        """NMOS in the kit's isolated p-well, with a p-well tie on its left and,
+        where the device is wider than 16 um, one on its right too."""
         canvas = self.canvas
         w, l, ng = size
-        self.transistor("nmos", size, x, y, channel, nets, side)
+        mos = self.transistor("nmos", size, x, y, channel, nets, side)
         height = w / ng
         canvas.device("ptap1", {"w": "0.78u", "l": f"{height:g}u"}, x - 3.0, y)
         self.pick(self.net(nets["b"], side), x - 2.21, y + height - 0.5, channel, "Metal1")
 
-        # box 2 um clear of the tie, the source bus and the drain bus
-        span = ng * (l + 0.38) + 0.16
+        # no part of the N+ Activ more than 20 um from a tie (LU.b): the left
+        # tie reaches 17.8 um into the device, so one wider than 16 um gets a
+        # second tie 2.22 um past its right end, as the first is before its left
+        right = x - 2.22
+        if mos.active.right - x > 16.0:
+            tie_x = snap(mos.active.right + 2.22)
+            canvas.device("ptap1", {"w": "0.78u", "l": f"{height:g}u"}, tie_x, y)
+            self.pick(self.net(nets["b"], side), tie_x + 0.39, y + height - 0.5, channel, "Metal1")
+            right = tie_x + 0.78
+
+        # box 2 um clear of the ties, the source bus and the drain bus
         left, bottom = x - 5.0, y - 2.9
-        inner_x, inner_y = span + 7.0, height + 6.35
+        inner_x, inner_y = max(mos.outline.right + 2.0, right + 2.0) - left, height + 6.35
         canvas.device("isolbox", {"l": f"{inner_x + 2.1:.2f}u", "w": f"{inner_y + 2.1:.2f}u", "cont_ring": "O"},
                       left, bottom)
         self.pick(self.net(nets["nw"], side), left - 0.54, bottom + inner_y / 2, channel, "Metal1")
@@ -394,6 +405,15 @@ class Drawing:
                 canvas.stack("Metal1", "Metal5", at - 0.5, mos.source.bottom, at + 0.5, mos.source.top)
                 canvas.stack("Metal2", "Metal5", at - 0.5, mos.drain.bottom, at + 0.5, mos.drain.top)
             canvas.stack("Metal1", "Metal5", x - 2.9, y + w / ng - 1.0, x - 1.9, y + w / ng)
+
+            # substrate tie along the row, 2 um over its gate strap, so that no
+            # part of the 122 um device is more than 20 um from one (LU.b):
+            # the tie at its left end reaches only the first 17.8 um
+            tie_y = y + w / ng + 2.6
+            canvas.device("ptap1", {"w": f"{mos.active.width():g}u", "l": "0.78u"}, mos.active.left, tie_y)
+            for fraction in (0.2, 0.5, 0.8):
+                at = mos.outline.left + fraction * (mos.outline.right - mos.outline.left)
+                canvas.stack("Metal1", "Metal5", at - 0.5, tie_y, at + 0.5, tie_y + 0.78)
 
     # trunks, drops and joiners
 

@@ -273,7 +273,11 @@ PCells, and `make layout` writes the GDS under `build/`. The two stages are
 mirrored about the RFP/RFN axis, C_P is one common-centroid row of sixteen 8 pF
 units, and C_S is two blocks of five MIM units with the thick-oxide gate units
 under them. The stage-2 NMOS and their replica sit in the kit's isolated p-well.
-The core measures 1515 by 530 um. `make extracted` runs Magic's extraction through
+Every part of N+ Activ outside NWell lies within 20 um of a substrate tie, as the
+kit's latch-up rule LU.b asks: each gate unit has a tie along its row and each
+stage-2 NMOS one at either end. The kit's DRC deck flags only a shape of N+ Activ
+that no tie reaches at all, so `make layout` also reads the rule part by part
+with `layout/ties.py`. The core measures 1515 by 530 um. `make extracted` runs Magic's extraction through
 `signoff extract` and joins each device's fingers again (`layout/merge.py`),
 because the kit's MOS model takes less gate power at 915 MHz from separate
 fingers than from one device with the same `ng`. `signoff/fathar.toml` simulates
