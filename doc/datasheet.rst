@@ -761,7 +761,7 @@ rule part by part with ``layout/ties.py``, which finds no part beyond 20 um.
 .. figure:: rectifier_layout.png
 
    Drawn rectifier core, from the GDS of ``make layout`` (picture by ``make
-   plots``, commit e739e48).
+   plots``, commit a9af433).
 
 8. Open items
 =============
