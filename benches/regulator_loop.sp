@@ -170,7 +170,11 @@ foreach target $vdd_value 1.10
   let blocks = -i(Vsup) - v(VREG) / 10k
   set blocks_full = "$&blocks"
 
-  foreach load 10 30 100
+  * The loads run from 100 uA down, so that the first AC operating point is
+  * the one just found and each later one starts near its own. The plots
+  * before each AC run are dropped, so that a point whose AC operating point
+  * fails reads no vectors of an earlier point and counts as a failed check.
+  foreach load 100 30 10
     if $faults > 0
       break
     end
@@ -181,6 +185,7 @@ foreach target $vdd_value 1.10
     set source_text = "$&source"
     alter Rload = $rl_text
     alter Vsup dc = $source_text
+    destroy all
 
     * return ratio; its phase is anchored where |T| is 40 dB, because at
     * very low frequency the finite rejection of the pair, not the loop,
@@ -274,6 +279,7 @@ end
 * VREG at VRECT = 1.00 V and 100 uA
 * ----------------------------------------------------------------------------
 set low_ok = 0
+alter Rload = 10k
 let source = 1.00 + 2000 * ($blocks_full + 100e-6)
 set source_text = "$&source"
 repeat 2

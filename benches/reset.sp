@@ -85,7 +85,9 @@ foreach bit 3 2 1 0
   alter RT{$bit}L = $&low
 end
 echo "trim_code = $trim_code"
-tran 5n 52u 0 20n
+* Largest step 10 ns: with 20 ns the comparator's edge near the falling trip
+* stopped the run at fast_hot with a time step too small.
+tran 5n 52u 0 10n
 
 * PG is judged at half of VREG, its own supply.
 let pg_mid = v(PG1) - 0.5 * v(VREG)

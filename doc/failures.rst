@@ -421,27 +421,31 @@ moves by at most 0.25 mV between two 50-cycle windows. Every point settles so,
 the run takes 10.9 CPU-min against 14.9 for the search, and the Thevenin lines
 through 10 and 100 uA lie within 0.41% of every point.
 
-2.22 Monte Carlo runs stopped in the carrier-off curve
-------------------------------------------------------
+2.22 Carrier-off runs stopped by the solver
+-------------------------------------------
 
-In the 50-sample Monte Carlo of the regulation bench (make montecarlo), four
-runs (samples 8, 13, 20 and 44) stopped while the macro's carrier-off curve
-stepped VRECT down from 2.2 V. Three stopped with a time step too small at node
-sourcep, and one had its first transient operating point fail. The carrier is
-off there, so node sourcep only reports where the solver gave up. The cause is
-not traced and there is no fix. The four runs are listed as runs without figures
-in the results page and in signoff/pending.
+Carrier-off runs of the macro (the trim, the carrier-off curves and the rest
+state before each final run) stopped in two ways: with a time step too small at
+node sourcep a few hundred ns after a step of the hold, and with their first
+operating point failing. That operating point is sought with PD high, where
+nodes of the blocks float, and from the session's last solution, so whether it
+converges depends on the runs before it. The carrier is off, so node sourcep
+only reports where the solver gave up. Both are failures of the solver, not of
+the circuit: the same runs went through from other starts.
 
-Commit cf56a67 raised the largest step of the carrier-off runs from 20 to 100 ns,
-which cut the trim's CPU time at tt to a third, and gave the antenna's midpoint
-1 pF to the substrate, with which one such run at tt that had stopped at node
-sourcep 0.9 us after a step of the hold went through. The same 50-sample Monte
-Carlo on that commit then lost 32 of its 51 runs: 28 stopped with a time step
-too small at node sourcep in a carrier-off run, most of them a few hundred ns
-after a step of the hold, and four in the first transient operating point. A
-larger step makes the stop far more frequent, which points at the step control
-after a step of the hold. Both changes were taken back, and the runs of 2a6a555
-stand as the record.
+In the 50-sample Monte Carlo of commit 2a6a555 (make montecarlo) four runs
+stopped so, and in the clean-clone run of a9af433 the regulation bench stopped
+at tt (a step of the hold) and at slow_cold (an operating point). Larger steps
+made the stops more frequent: with up to 100 ns (commit cf56a67) the same Monte
+Carlo lost 32 of 51 runs. On the tt curve at 100 kOhm, started 24 times with the
+antenna's 100 MOhm midpoint resistor moved by 1 to 24 ppm, two runs stopped with
+steps of up to 20 ns; with 10 ns one run of 48 stopped, at its operating point.
+
+Carrier-off runs now take steps of at most 10 ns, and a run that ngspice gives
+up is made once more from rest (every node at 0 V, ``uic``), with the same
+wake-up and dwells. From rest the 100 kOhm curve at tt lies within 0.01 uA of
+the one started from an operating point. The Monte Carlo page is still the run
+of 2a6a555, made before this fix.
 
 2.23 CI over its CPU budget
 ---------------------------
@@ -467,6 +471,26 @@ the simulator cheaper were tried on probe runs at tt, outside the benches:
   relative tolerance of 1e-3 had given a source 26% off. Dropped.
 
 The budget is not held from run to run, and the row ci_cpu_budget stays open.
+
+2.24 Reset deck stopped at the comparator's edge
+------------------------------------------------
+
+At fast_hot the reset deck stopped with a time step too small at node vrect
+where the comparator switched near the falling trip, with steps of up to 20 ns.
+Of 12 runs with RSUP moved by 1 to 12 ppm, 7 stopped at the same instant; with
+steps of up to 10 ns none did. The deck takes 10 ns.
+
+2.25 Loop deck read a failed AC point from the one before
+---------------------------------------------------------
+
+With the Miller-capacitor fault planted, the AC operating point of the loop at
+10 uA failed at tt. Run first, it left the deck without a margin, so the fault
+went uncaught; run after the 30 uA point, its measures read the 30 uA point's
+vectors and printed them again. The loads now run from 100 uA down, so that the
+first AC operating point is the one just found, and the plots are dropped before
+each AC run, so that a point whose operating point fails reads nothing and
+counts as a failed check. The faulted loop then gives 5.8 deg at tt.
+
 
 3. Regulator
 ============

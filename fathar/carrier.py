@@ -55,6 +55,13 @@ TRIM_DWELL    = 3e-6
 CURVE_DWELL   = 2e-6
 REST_WINDOW   = 0.5e-6
 
+# Largest step of a carrier-off run. With 20 ns some runs stopped with a time step too small a few hundred ns
+# after a step of the hold (doc/failures.rst 2.22).
+REST_STEP = 10e-9
+
+# What ngspice prints when it gives up on a run's operating point or on its steps
+GAVE_UP = re.compile(r"(?i)timestep too small|operating point could not be simulated")
+
 # Final run of a point: cycles held, cycles free, window of the figures and of the drift
 HELD_CYCLES   = 100
 FREE_CYCLES   = 100
@@ -661,12 +668,41 @@ def settle_points(corner, points):
     return on_rectifier(corner, "search", [(point,) for point in points])
 
 
+def carrier_off(method):
+    """A carrier-off run of the macro, started again once from every node at 0 V if ngspice gave up on it.
+
+    Each run starts from an operating point that Newton seeks from the session's last solution, with PD high and
+    nodes that float in power-down; where that fails, or the steps after a step of the hold fail, the whole run
+    is made again from rest (uic). Its readings come after the same wake-up and dwells, so they are the same
+    settled levels."""
+    def again(self, *arguments, **keywords):
+        try:
+            return method(self, *arguments, **keywords)
+        except SpiceError as error:
+            if not GAVE_UP.search(str(error)):
+                raise
+            self.session.note(f"{method.__name__}: run again from rest after {error}")
+        self.from_rest = True
+        try:
+            return method(self, *arguments, **keywords)
+        finally:
+            self.from_rest = False
+    again.__name__, again.__doc__ = method.__name__, method.__doc__
+    return again
+
+
 class Receiver(Bench):
     """The whole macro in one ngspice session, so that a trim code and its carrier runs share one mismatch draw."""
+
+    from_rest = False     # set while a carrier-off run is made again from rest
 
     def __init__(self, corner, load_ohms, log_name="carrier"):
         super().__init__(corner, deck(corner, load_ohms), log_name)
         self.code = 8
+
+    def rest_start(self):
+        """Start of a carrier-off run: its operating point, or every node at 0 V when started again."""
+        return " uic" if self.from_rest else ""
 
     def set_trim(self, code):
         for bit in range(4):
@@ -683,7 +719,7 @@ class Receiver(Bench):
         self.command("delete all")
         self.now = first
         self.command(f"stop when time > {first!r}")
-        self.command(f"tran 20n 1 0 20n")
+        self.command(f"tran 20n 1 0 {REST_STEP!r}{self.rest_start()}")
 
     def dwell(self, length):
         """The run continued by length, with its fresh reading window as (time, start, stop)."""
@@ -700,6 +736,7 @@ class Receiver(Bench):
     # Trim
     # ------------------------------------------------------------------------
 
+    @carrier_off
     def trim(self, vrect=1.5, target=1.0, load_ohms=20e3):
         """Every code at 27 C with the carrier off and VRECT held, keeping the code nearest target.
 
@@ -736,6 +773,7 @@ class Receiver(Bench):
         voltages, levels = self.blocks_levels(load_ohms, voltages)
         return voltages, levels["supplied"]
 
+    @carrier_off
     def blocks_levels(self, load_ohms, voltages, signals=()):
         """The blocks' settled supply current as in blocks_curve, with the mean of each of signals at every
         VRECT, all in rising VRECT."""
@@ -759,6 +797,7 @@ class Receiver(Bench):
     # Carrier
     # ------------------------------------------------------------------------
 
+    @carrier_off
     def rest_state(self, vrect, load_ohms):
         """Node voltages of the macro settled with the carrier off, PD released and VRECT held at vrect."""
         self.command("destroy all")
@@ -770,7 +809,7 @@ class Receiver(Bench):
         self.set_trim(self.code)
         self.command("save all")
         self.command("delete all")
-        self.command(f"tran 20n {SWITCH_ON!r} 0 20n")
+        self.command(f"tran 20n {SWITCH_ON!r} 0 {REST_STEP!r}{self.rest_start()}")
         time = self.vector("time")
         if abs(time[-1] - SWITCH_ON) > 25e-9:
             raise BenchError(f"the carrier-off run stopped at {time[-1]:.4g} s")

@@ -171,3 +171,67 @@ def test_bench_nodes_are_left_to_the_operating_point():
     assert carrier.BENCH_NODES.match("hold") and carrier.BENCH_NODES.match("vrect_xreference")
     assert carrier.BENCH_NODES.match("trimsource3") and carrier.BENCH_NODES.match("antennap")
     assert not carrier.BENCH_NODES.match("vrect") and not carrier.BENCH_NODES.match("xrectifier.bn1")
+
+
+# ----------------------------------------------------------------------------
+# Carrier-off runs made again from rest
+# ----------------------------------------------------------------------------
+
+class _Notes:
+    def __init__(self):
+        self.lines = []
+
+    def note(self, text):
+        self.lines.append(text)
+
+
+class _Commands:
+    """Records the start of every carrier-off run; raises the given errors on the first runs."""
+
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.starts = []
+
+
+def _receiver_with(errors):
+    receiver = carrier.Receiver.__new__(carrier.Receiver)
+    receiver.session = _Notes()
+    receiver.runs = _Commands(errors)
+    return receiver
+
+
+@carrier.carrier_off
+def _run(receiver):
+    receiver.runs.starts.append(receiver.rest_start())
+    if receiver.runs.errors:
+        raise receiver.runs.errors.pop(0)
+    return "levels"
+
+
+def test_a_run_the_solver_gave_up_is_made_again_from_rest():
+    receiver = _receiver_with([spice.SpiceError("'resume': stderr doAnalyses: TRAN:  Timestep too small; time = 1e-05")])
+    assert _run(receiver) == "levels"
+    assert receiver.runs.starts == ["", " uic"]
+    assert not receiver.from_rest
+    assert "run again from rest" in receiver.session.lines[0]
+
+
+def test_a_failed_operating_point_is_made_again_from_rest():
+    error = spice.SpiceError("'tran 20n 1 0 1e-08': stderr Error: The operating point could not be simulated successfully.")
+    receiver = _receiver_with([error])
+    assert _run(receiver) == "levels" and receiver.runs.starts == ["", " uic"]
+
+
+def test_a_run_from_rest_is_made_once_only():
+    errors = [spice.SpiceError("Timestep too small"), spice.SpiceError("Timestep too small")]
+    receiver = _receiver_with(errors)
+    with pytest.raises(spice.SpiceError):
+        _run(receiver)
+    assert receiver.runs.starts == ["", " uic"] and not receiver.from_rest
+
+
+def test_other_errors_are_not_run_again():
+    receiver = _receiver_with([spice.SpiceError("'tran 20n 1 0 1e-08': stderr Error: unknown subckt")])
+    with pytest.raises(spice.SpiceError):
+        _run(receiver)
+    assert receiver.runs.starts == [""]

@@ -154,8 +154,10 @@ slow_cold and 2.02 us at fast_hot, and asserts PG at 5.86, 9.88 and 3.92 us
 `signoff/power_good_corners.md`). The model gives PG at 5.89, 9.98 and 3.96 us.
 The Monte Carlo of `regulation` at tt (`make montecarlo`, run of commit 2a6a555,
 in `signoff/montecarlo.md`) gives VREG from 0.9861 to 1.0102 V over 47 of its 51
-runs; four runs stopped in the carrier-off curve on a time step too small. Every
-open item is listed in `signoff/pending`.
+runs; four runs stopped in the carrier-off curve on a time step too small, before
+those runs were made again from rest where the solver gives up (doc/failures.rst
+2.22), and the Monte Carlo has not been run since. Every open item is listed in
+`signoff/pending`.
 
 The run took 21.3 min wall and 129.5 CPU-min on this 8-core machine, alone on
 it, with the three configurations side by side, within the 30-minute and
@@ -222,6 +224,8 @@ share one mismatch draw. Its steps are listed below in the order they run.
    kept.
 2. Carrier-off curve. VRECT steps down from 2.2 V to 0.4 V in one run, and the
    settled supply current of reference, regulator and reset is read at each step.
+   Carrier-off runs take steps of at most 10 ns, and one that ngspice gives up is
+   made once more from rest (every node at 0 V) with the same wake-up and dwells.
 3. Search. The tuning capacitors, the rectifier and the limiter alone, with VRECT
    held through 20 Ohm, are run in a process of their own. VRECT and the source
    amplitude are searched until the held current equals the curve and the pins
