@@ -108,8 +108,12 @@ optran 1 0 0 20n 15u 2u
 * ----------------------------------------------------------------------------
 * The feed of each load is placed from the blocks' current, read at 10 and
 * 100 uA and interpolated, so that the AC runs need no feed search of their
-* own. The loop stops at the first failed check.
+* own. The loop stops at the first failed check, and once the least margin is
+* below the specification's 45 degrees, since later points could only lower it.
 foreach target $vdd_value 1.10
+  if $pm_least < 45
+    break
+  end
   if $target = $vdd_value
     set supply = nominal
   else
@@ -176,6 +180,9 @@ foreach target $vdd_value 1.10
   * fails reads no vectors of an earlier point and counts as a failed check.
   foreach load 100 30 10
     if $faults > 0
+      break
+    end
+    if $pm_least < 45
       break
     end
     let rl_value = 1 / ($load * 1e-6)
@@ -278,26 +285,30 @@ end
 * ----------------------------------------------------------------------------
 * VREG at VRECT = 1.00 V and 100 uA
 * ----------------------------------------------------------------------------
+* This point is left out after a margin below 45 degrees, as the loop's later
+* points are.
 set low_ok = 0
-alter Rload = 10k
-let source = 1.00 + 2000 * ($blocks_full + 100e-6)
-set source_text = "$&source"
-repeat 2
-  if $low_ok = 0
-    alter Vsup dc = $source_text
-    op
-    let vrect_error = abs(v(VRECT) - 1.00)
-    let source = 1.00 + 2000 * (-i(Vsup))
-    set source_text = "$&source"
-    if (vrect_error <= 0.005) and (v(READY) ge 0.5)
-      set low_ok = 1
-      let vreg_low = v(VREG)
-      set vreg_low_value = "$&vreg_low"
+if $pm_least >= 45
+  alter Rload = 10k
+  let source = 1.00 + 2000 * ($blocks_full + 100e-6)
+  set source_text = "$&source"
+  repeat 2
+    if $low_ok = 0
+      alter Vsup dc = $source_text
+      op
+      let vrect_error = abs(v(VRECT) - 1.00)
+      let source = 1.00 + 2000 * (-i(Vsup))
+      set source_text = "$&source"
+      if (vrect_error <= 0.005) and (v(READY) ge 0.5)
+        set low_ok = 1
+        let vreg_low = v(VREG)
+        set vreg_low_value = "$&vreg_low"
+      end
     end
   end
-end
-if $low_ok = 0
-  echo "error: VRECT = 1.00 V was not reached with READY high"
+  if $low_ok = 0
+    echo "error: VRECT = 1.00 V was not reached with READY high"
+  end
 end
 
 * ----------------------------------------------------------------------------
@@ -307,21 +318,21 @@ echo "tail_vds_v = $tail_value"
 if $low_ok = 1
   echo "vreg_low_supply_v = $vreg_low_value"
 end
-if $faults = 0
-  echo "dc_gain_db = $dc_least"
-  echo "dc_gain_low_supply_db = $dc_low_least"
+if $pm_least < 45
+  * A least margin below the specification's 45 degrees can only fall with the
+  * points left out after it, so it is printed alone.
   echo "phase_margin_deg = $pm_least"
-  if $gm_least < 1e8
-    echo "gain_margin_db = $gm_least"
-  end
+  echo "regulator_loop: a margin below 45 degrees, the points after it left out; $faults other check(s) failed"
 else
-  * A least margin already below the specification's 45 degrees can only fall
-  * with the points that a failed check left out, so it is printed; any other
-  * failed check voids the run.
-  if $pm_least < 45
+  if $faults = 0
+    echo "dc_gain_db = $dc_least"
+    echo "dc_gain_low_supply_db = $dc_low_least"
     echo "phase_margin_deg = $pm_least"
-    echo "regulator_loop: $faults check(s) failed after a margin below 45 degrees; the off point is $off_point"
+    if $gm_least < 1e8
+      echo "gain_margin_db = $gm_least"
+    end
   else
+    * any failed check voids the run
     if $off_flag = 0
       echo "regulator_loop: $faults check(s) failed, no phase margin reported"
     else

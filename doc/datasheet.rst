@@ -810,10 +810,10 @@ sections 1.4 to 1.6, 1.9, 1.10 and 3.5.
    * - Monte Carlo
      - Four of the 51 runs of the recorded Monte Carlo (run MC) stopped in
        their carrier-off curve on a time step too small, and gave no figures.
-       The other 47 give VREG from 0.9861 to 1.0102 V. Carrier-off runs now
-       take steps of at most 10 ns and are made again from rest where the
-       simulator gives up (Fathar design failures, section 2.22); the Monte
-       Carlo has not been run since.
+       The other 47 give VREG from 0.9861 to 1.0102 V. A carrier-off run that
+       the simulator gives up is now made again from rest with steps of at
+       most 10 ns (Fathar design failures, section 2.22); the Monte Carlo has
+       not been run since.
    * - CI time
      - Run CI took 21.3 min wall and 129.5 CPU-min, within the 150 CPU-min
        budget, but clean-clone runs of the same benches took 137.4 to

@@ -441,11 +441,12 @@ Carlo lost 32 of 51 runs. On the tt curve at 100 kOhm, started 24 times with the
 antenna's 100 MOhm midpoint resistor moved by 1 to 24 ppm, two runs stopped with
 steps of up to 20 ns; with 10 ns one run of 48 stopped, at its operating point.
 
-Carrier-off runs now take steps of at most 10 ns, and a run that ngspice gives
-up is made once more from rest (every node at 0 V, ``uic``), with the same
-wake-up and dwells. From rest the 100 kOhm curve at tt lies within 0.01 uA of
-the one started from an operating point. The Monte Carlo page is still the run
-of 2a6a555, made before this fix.
+A carrier-off run that ngspice gives up is now made once more from rest (every
+node at 0 V, ``uic``) with steps of at most 10 ns and the same wake-up and
+dwells. From rest the 100 kOhm curve at tt lies within 0.01 uA of the one
+started from an operating point. Steps of 10 ns for every carrier-off run made
+the carrier benches of CI take 27% more CPU time, so the first run of each keeps
+20 ns. The Monte Carlo page is still the run of 2a6a555, made before this fix.
 
 2.23 CI over its CPU budget
 ---------------------------
@@ -480,16 +481,25 @@ where the comparator switched near the falling trip, with steps of up to 20 ns.
 Of 12 runs with RSUP moved by 1 to 12 ppm, 7 stopped at the same instant; with
 steps of up to 10 ns none did. The deck takes 10 ns.
 
-2.25 Loop deck read a failed AC point from the one before
----------------------------------------------------------
+2.25 Faulted loop left without a margin
+---------------------------------------
 
-With the Miller-capacitor fault planted, the AC operating point of the loop at
-10 uA failed at tt. Run first, it left the deck without a margin, so the fault
-went uncaught; run after the 30 uA point, its measures read the 30 uA point's
-vectors and printed them again. The loads now run from 100 uA down, so that the
-first AC operating point is the one just found, and the plots are dropped before
-each AC run, so that a point whose operating point fails reads nothing and
-counts as a failed check. The faulted loop then gives 5.8 deg at tt.
+Newton from the last solution meets a singular matrix at nodes of the
+regulator and the reset, so nearly every operating point of the loop deck comes
+from the transient start. With the Miller-capacitor fault planted the loop
+oscillates, and at tt the transient start of the 10 uA point stopped with a
+time step too small. An error in a run voids all its figures, so the fault went
+uncaught. Run after the 30 uA point, the failed 10 uA point's measures read the
+30 uA point's vectors and printed them again.
+
+The loads now run from 100 uA down, and a run stops once its least margin is
+below the specification's 45 degrees, since later points could only lower it.
+The plots are dropped before each AC run, so that a point whose operating point
+fails reads nothing and counts as a failed check. The 1.00 V point sets its own
+load, which it had taken from the loop's last point. The good loop gives the
+same figures (71.77 to 72.005 deg, 74.12 dB, 0.9935 V), and the faulted one
+stops at its first point with 12.19 deg at tt, 15.36 deg at slow_cold and
+9.08 deg at fast_hot.
 
 
 3. Regulator

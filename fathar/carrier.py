@@ -55,9 +55,11 @@ TRIM_DWELL    = 3e-6
 CURVE_DWELL   = 2e-6
 REST_WINDOW   = 0.5e-6
 
-# Largest step of a carrier-off run. With 20 ns some runs stopped with a time step too small a few hundred ns
-# after a step of the hold (doc/failures.rst 2.22).
-REST_STEP = 10e-9
+# Largest step of a carrier-off run, and of one made again from rest. With 20 ns some runs stopped with a time
+# step too small a few hundred ns after a step of the hold, and far fewer with 10 ns, which costs a carrier bench
+# about a quarter more (doc/failures.rst 2.22).
+REST_STEP       = 20e-9
+REST_STEP_AGAIN = 10e-9
 
 # What ngspice prints when it gives up on a run's operating point or on its steps
 GAVE_UP = re.compile(r"(?i)timestep too small|operating point could not be simulated")
@@ -669,12 +671,12 @@ def settle_points(corner, points):
 
 
 def carrier_off(method):
-    """A carrier-off run of the macro, started again once from every node at 0 V if ngspice gave up on it.
+    """A carrier-off run of the macro, made again once from every node at 0 V if ngspice gave up on it.
 
     Each run starts from an operating point that Newton seeks from the session's last solution, with PD high and
     nodes that float in power-down; where that fails, or the steps after a step of the hold fail, the whole run
-    is made again from rest (uic). Its readings come after the same wake-up and dwells, so they are the same
-    settled levels."""
+    is made again from rest (uic) with steps of at most REST_STEP_AGAIN. Its readings come after the same wake-up
+    and dwells, so they are the same settled levels."""
     def again(self, *arguments, **keywords):
         try:
             return method(self, *arguments, **keywords)
@@ -701,8 +703,9 @@ class Receiver(Bench):
         self.code = 8
 
     def rest_start(self):
-        """Start of a carrier-off run: its operating point, or every node at 0 V when started again."""
-        return " uic" if self.from_rest else ""
+        """Largest step and start of a carrier-off run: its operating point, or every node at 0 V with the smaller
+        step when made again."""
+        return f"{REST_STEP_AGAIN!r} uic" if self.from_rest else f"{REST_STEP!r}"
 
     def set_trim(self, code):
         for bit in range(4):
@@ -719,7 +722,7 @@ class Receiver(Bench):
         self.command("delete all")
         self.now = first
         self.command(f"stop when time > {first!r}")
-        self.command(f"tran 20n 1 0 {REST_STEP!r}{self.rest_start()}")
+        self.command(f"tran 20n 1 0 {self.rest_start()}")
 
     def dwell(self, length):
         """The run continued by length, with its fresh reading window as (time, start, stop)."""
@@ -809,7 +812,7 @@ class Receiver(Bench):
         self.set_trim(self.code)
         self.command("save all")
         self.command("delete all")
-        self.command(f"tran 20n {SWITCH_ON!r} 0 {REST_STEP!r}{self.rest_start()}")
+        self.command(f"tran 20n {SWITCH_ON!r} 0 {self.rest_start()}")
         time = self.vector("time")
         if abs(time[-1] - SWITCH_ON) > 25e-9:
             raise BenchError(f"the carrier-off run stopped at {time[-1]:.4g} s")

@@ -211,7 +211,7 @@ def _run(receiver):
 def test_a_run_the_solver_gave_up_is_made_again_from_rest():
     receiver = _receiver_with([spice.SpiceError("'resume': stderr doAnalyses: TRAN:  Timestep too small; time = 1e-05")])
     assert _run(receiver) == "levels"
-    assert receiver.runs.starts == ["", " uic"]
+    assert receiver.runs.starts == ["2e-08", "1e-08 uic"]
     assert not receiver.from_rest
     assert "run again from rest" in receiver.session.lines[0]
 
@@ -219,7 +219,7 @@ def test_a_run_the_solver_gave_up_is_made_again_from_rest():
 def test_a_failed_operating_point_is_made_again_from_rest():
     error = spice.SpiceError("'tran 20n 1 0 1e-08': stderr Error: The operating point could not be simulated successfully.")
     receiver = _receiver_with([error])
-    assert _run(receiver) == "levels" and receiver.runs.starts == ["", " uic"]
+    assert _run(receiver) == "levels" and receiver.runs.starts == ["2e-08", "1e-08 uic"]
 
 
 def test_a_run_from_rest_is_made_once_only():
@@ -227,11 +227,11 @@ def test_a_run_from_rest_is_made_once_only():
     receiver = _receiver_with(errors)
     with pytest.raises(spice.SpiceError):
         _run(receiver)
-    assert receiver.runs.starts == ["", " uic"] and not receiver.from_rest
+    assert receiver.runs.starts == ["2e-08", "1e-08 uic"] and not receiver.from_rest
 
 
 def test_other_errors_are_not_run_again():
     receiver = _receiver_with([spice.SpiceError("'tran 20n 1 0 1e-08': stderr Error: unknown subckt")])
     with pytest.raises(spice.SpiceError):
         _run(receiver)
-    assert receiver.runs.starts == [""]
+    assert receiver.runs.starts == ["2e-08"]

@@ -224,8 +224,9 @@ share one mismatch draw. Its steps are listed below in the order they run.
    kept.
 2. Carrier-off curve. VRECT steps down from 2.2 V to 0.4 V in one run, and the
    settled supply current of reference, regulator and reset is read at each step.
-   Carrier-off runs take steps of at most 10 ns, and one that ngspice gives up is
-   made once more from rest (every node at 0 V) with the same wake-up and dwells.
+   Carrier-off runs take steps of at most 20 ns, and one that ngspice gives up is
+   made once more from rest (every node at 0 V) with steps of at most 10 ns and
+   the same wake-up and dwells.
 3. Search. The tuning capacitors, the rectifier and the limiter alone, with VRECT
    held through 20 Ohm, are run in a process of their own. VRECT and the source
    amplitude are searched until the held current equals the curve and the pins
@@ -262,9 +263,10 @@ onto the rectifier cell and use the reference cell itself, whose trim is placed
 at the corner (the code nearest VREF = 0.8 V) in the loop, load-step and reset
 decks. Their first operating point comes from a 15 us start-up with the supplies
 ramped, because gmin and source stepping do not converge on the reference
-together with the LDO. The loop deck takes each later point by Newton from the
-last one, so that an unstable loop, which never settles in a transient start,
-still gets its margin printed.
+together with the LDO. The loop deck seeks each later point by Newton from the
+last one, with the transient start where Newton fails. It runs the loads from
+100 uA down and stops once a margin is below 45 degrees, so that an unstable
+loop, which never settles in a transient start, still gets its margin printed.
 
 The design failures met so far are kept in `doc/failures.rst`, and the review
 findings with the run that covers each in `doc/design_review.rst`. The datasheet is
