@@ -174,10 +174,10 @@ foreach target $vdd_value 1.10
   let blocks = -i(Vsup) - v(VREG) / 10k
   set blocks_full = "$&blocks"
 
-  * The loads run from 100 uA down, so that the first AC operating point is
-  * the one just found and each later one starts near its own. The plots
-  * before each AC run are dropped, so that a point whose AC operating point
-  * fails reads no vectors of an earlier point and counts as a failed check.
+  * The loads run from 100 uA down, so that the first AC run is at the load
+  * of the point just found. The plots before each AC run are dropped, so that
+  * a point whose AC operating point fails reads no vectors of an earlier point
+  * and counts as a failed check.
   foreach load 100 30 10
     if $faults > 0
       break

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import functools
 import math
 import multiprocessing
 import os
@@ -677,6 +678,7 @@ def carrier_off(method):
     nodes that float in power-down; where that fails, or the steps after a step of the hold fail, the whole run
     is made again from rest (uic) with steps of at most REST_STEP_AGAIN. Its readings come after the same wake-up
     and dwells, so they are the same settled levels."""
+    @functools.wraps(method)
     def again(self, *arguments, **keywords):
         try:
             return method(self, *arguments, **keywords)
@@ -689,7 +691,6 @@ def carrier_off(method):
             return method(self, *arguments, **keywords)
         finally:
             self.from_rest = False
-    again.__name__, again.__doc__ = method.__name__, method.__doc__
     return again
 
 

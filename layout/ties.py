@@ -8,7 +8,8 @@
 # with one tie at an end passes it. This script reads the rule part by part:
 # it grows every tie by a 64-sided polygon inside a 20 um circle and prints
 # each piece of N+ Activ left outside, with its centre.
-# Usage: ties.py GDS [CELL]; exit 1 on any piece, 2 on a file it can't read.
+# Usage: ties.py GDS [CELL]; exit 1 on any piece, 2 where it can't judge: a
+# file it can't read, a missing cell or a cell with no N+ Activ in a p-well.
 
 import math
 import sys
